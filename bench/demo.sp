@@ -1,0 +1,20 @@
+gunquench demonstration at -75 dBm
+
+* ==============================================================================
+* demo.sp    Twelve OOK bits at -75 dBm, typical corner
+* ==============================================================================
+
+.include bench/receiver.spice
+
+.control
+set tstep = 50p
+let rx_dbm         = -75
+let rx_ripple      = 0
+let rx_supply      = 0
+let rx_compression = 0
+.endc
+
+.include bench/search.spice
+.include bench/reception.spice
+
+.end

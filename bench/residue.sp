@@ -1,0 +1,45 @@
+gunquench quench residue
+
+* ==============================================================================
+* residue.sp    Tank left at the next ramp start after a large build-up
+* ==============================================================================
+
+* GAIN 31 and a -50 dBm tone during the first period only, then RF and noise
+* off. TRIM stays at 16, because the residue hardly depends on tuning.
+
+.include bench/receiver.spice
+
+.control
+set num_threads=1
+set tstep = 50p
+alterparam trim     = 16
+alterparam gain     = 31
+alterparam dbm      = -50
+alterparam ook      = 1
+alterparam ook_at   = 0
+alterparam ook_on   = 300n
+alterparam ook_rate = 10u
+alterparam noise    = 0
+reset
+tran $tstep 425n 0 $tstep
+
+* half the peak-to-peak swing, so the tank's DC offset does not count
+let vd = v(tankp) - v(tankn)
+let build_high = 0
+let build_low  = 0
+let left_high  = 0
+let left_low   = 0
+meas tran build_high max vd from=100n to=300n
+meas tran build_low min vd from=100n to=300n
+meas tran left_high max vd from=410n to=420n
+meas tran left_low min vd from=410n to=420n
+let build_mv = 1000*(build_high - build_low)/2
+let tank_uv  = 1e6*(left_high - left_low)/2
+if build_high le build_low or left_high lt left_low
+  let tank_uv = 1e9
+end
+echo "build_mv = $&build_mv"
+echo "tank_uv = $&tank_uv"
+.endc
+
+.end

@@ -1,0 +1,23 @@
+stand-in reception for the bench scripts
+
+* ==============================================================================
+* standin_rx.sp    Bench scripts against the behavioural stand-in
+* ==============================================================================
+
+.global envelope
+.param vdd = 1.2
+.include tests/cases/standin_receiver.spice
+.include bench/receiver.spice
+
+.control
+set tstep = 50p
+let rx_dbm         = -75
+let rx_ripple      = 1
+let rx_supply      = 1
+let rx_compression = 0
+.endc
+
+.include bench/search.spice
+.include bench/reception.spice
+
+.end

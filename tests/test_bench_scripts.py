@@ -1,0 +1,65 @@
+# ==============================================================================
+# test_bench_scripts.py    Search and reception scripts on a stand-in
+# ==============================================================================
+
+import pathlib
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "standin_rx.sp"
+
+
+def run_standin(settings=""):
+    """Figures printed by the stand-in deck, with extra control lines first."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    text = DECK.read_text().replace("set tstep = 50p", "set tstep = 50p\n" + settings, 1)
+    with tempfile.TemporaryDirectory() as folder:
+        deck = pathlib.Path(folder) / "deck.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed: {done.stderr[-500:]}")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", done.stdout)}
+
+
+class Scripts(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.nominal = run_standin()
+
+    def test_trim_search_finds_the_known_code(self):
+        self.assertEqual(self.nominal["trim_code"], 15)
+        self.assertAlmostEqual(self.nominal["test_freq_mhz"], 915.0e6, delta=0.2e6)
+
+    def test_gain_search_finds_the_known_code(self):
+        self.assertEqual(self.nominal["gain_code"], 20)
+        self.assertEqual(self.nominal["search_ok"], 1)
+
+    def test_matching_bits_count_no_error(self):
+        self.assertEqual(self.nominal["errors"], 0)
+        self.assertEqual(self.nominal["ripple_errors"], 0)
+
+    def test_ripple_shift_is_the_known_ratio(self):
+        self.assertAlmostEqual(self.nominal["ripple_shift_db"], 0.828, delta=0.02)
+
+    def test_inverted_bits_are_all_errors(self):
+        swapped = run_standin("alterparam standin_swap = 1")
+        self.assertEqual(swapped["errors"], 12)
+        self.assertEqual(swapped["ripple_errors"], 12)
+
+    def test_silent_tank_fails_every_figure(self):
+        silent = run_standin("alterparam standin_tank = 0")
+        self.assertEqual(silent["search_ok"], 0)
+        self.assertEqual(silent["errors"], 99)
+        self.assertEqual(silent["ripple_shift_db"], 99)
+        self.assertEqual(silent["supply_ma"], 99)
+
+
+if __name__ == "__main__":
+    unittest.main()
