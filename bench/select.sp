@@ -14,7 +14,8 @@ set tstep = 50p
 let rx_dbm = -75
 .endc
 
-.include bench/search.spice
+.include bench/search_trim.spice
+.include bench/search_gain.spice
 
 .control
 

@@ -31,7 +31,7 @@ ALEVEL   [L10 L9 L8 L7 L6 L5 L4 L3 L2 L1 L0 LDONE]
 set tstep = 25p
 .endc
 
-.include bench/search.spice
+.include bench/search_trim.spice
 
 .control
 

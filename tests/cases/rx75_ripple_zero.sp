@@ -19,7 +19,8 @@ let rx_supply      = 0
 let rx_compression = 0
 .endc
 
-.include bench/search.spice
+.include bench/search_trim.spice
+.include bench/search_gain.spice
 .include bench/reception.spice
 
 .end

@@ -17,7 +17,8 @@ let rx_supply      = 1
 let rx_compression = 0
 .endc
 
-.include bench/search.spice
+.include bench/search_trim.spice
+.include bench/search_gain.spice
 .include bench/reception.spice
 
 .end

@@ -1,12 +1,10 @@
 * ==============================================================================
-* search.spice    TRIM and GAIN searches run before each reception
+* search_trim.spice    TRIM search in test mode
 * ==============================================================================
 
 * TRIM is chosen in test mode from two codes interpolated in 1/f^2, a check and
-* the check's neighbour toward 915.0 MHz, keeping the nearer. GAIN is then chosen
-* in reception from DOUT alone: a noise-free tone at cal_dbm is applied, DOUT
-* starts low, and a five-step successive approximation finds the lowest code at
-* which the first strobe returns DOUT high. A tester can run the same procedure.
+* the check's neighbour toward 915.0 MHz, keeping the nearer, with GAIN at 16.
+* A tester can run the same procedure.
 
 .control
 set num_threads=1
@@ -16,7 +14,6 @@ set num_threads=1
 setplot const
 let target    = 915e6
 let search_ok = 1
-let cal_dbm   = -87
 let step      = 0
 let code      = 8
 let trim_fs   = vector(4)
@@ -26,10 +23,6 @@ let x8        = 0
 let x24       = 0
 let trim_code = 16
 let trim_freq = 0
-let below     = 0
-let weight    = 16
-let trial     = 0
-let gain_code = 16
 
 * ------------------------------------------------------------------------------
 * TRIM
@@ -96,45 +89,9 @@ if trim_code lt 1 or trim_code gt 30
 end
 alterparam trim = $&trim_code
 
-* ------------------------------------------------------------------------------
-* GAIN
-* ------------------------------------------------------------------------------
-
-alterparam test = 0
-alterparam kick = 0
-alterparam dbm  = $&cal_dbm
-
-* successive approximation for the highest code that leaves DOUT low
-while weight ge 1
-  let trial = below + weight
-  alterparam gain = $&trial
-  reset
-  tran $tstep 300n 0 $tstep
-  let decision = -1
-  let rail = -1
-  meas tran decision find v(dout) at=295n
-  meas tran rail find v(vdd) at=295n
-  if decision lt -0.5 or rail lt 0
-    let search_ok = 0
-  end
-  if decision lt rail/2
-    let below = trial
-  end
-  let weight = floor(weight/2)
-end
-let gain_code = below + 1
-if gain_code gt 31
-  let gain_code = 31
-end
-if below = 0 or gain_code = 31
-  let search_ok = 0
-end
-alterparam gain = $&gain_code
-
 echo "trim_code = $&trim_code"
 echo "test_freq_mhz = $&trim_freq"
 let trim_freq_error_pct = 100*(trim_freq - target)/target
 echo "test_freq_error_pct = $&trim_freq_error_pct"
-echo "gain_code = $&gain_code"
 echo "search_ok = $&search_ok"
 .endc

@@ -55,4 +55,32 @@ Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`).
 
 ## 5 Simulation cost
 
-COST_TABLE
+Each bench was run once at the typical corner on the schematic with
+`signoff sim`, one ngspice thread each, while 8 to 16 ngspice runs shared the
+machine's 8 cores, so the times below are somewhat high. They are user CPU
+times of the whole bench, searches included.
+
+| Bench | Simulated | CPU time |
+|---|---|---|
+| noise | .ac search and .noise | 19 s |
+| quench | 0.44 us | 123 s |
+| residue | 0.43 us | 120 s |
+| select | trim and gain search, 3.9 us | 1310 s |
+| rx85 | searches, 7.3 us | 1421 s |
+| rx82 | searches, compression, 7.9 us | 1514 s |
+| rx75 with zero ripple (case) | searches, 12.5 us | 2191 s |
+| trim | searches and 2.9 us at 25 ps | TRIM_CPU |
+
+A 12-period receive run (5.22 us at a 50 ps step) takes about 1000 s, against
+the plan's 6 CPU minutes, so the plan is missed by a factor of about 3 and the
+item is open. The receiver simulates about 240 MOS devices, each a PSP model,
+at every step. The whole CI runs rx75 and trim at four corners and three
+mismatch seeds, select and residue at four corners and rx82 and rx85 once,
+about 600 CPU minutes, so it takes CI_WALL on 8 cores against the planned 45
+minutes.
+
+Receive benches use a 50 ps step. In two runs of the quench bench by hand at
+the typical corner, with envdet and the divider replaced by capacitive loads,
+A- at 50 ps was 24.50 pF against 24.76 pF at 25 ps, which is 0.18 dB of gain. The trim bench, whose
+frequency is judged against 915.0 MHz, uses 25 ps, because the trapezoidal
+method lowers the simulated frequency by (w h)^2 / 12, 0.17% at 25 ps.

@@ -81,3 +81,14 @@ applied, DOUT starts low, and a five-step successive approximation finds the
 lowest code whose first strobe returns DOUT high. The receive benches run the
 same two searches. A search that ends on code 0 or 31 makes every figure of its
 bench fail.
+
+## 6 Drawn core
+
+The oscillator core (the pair, the trim bank and the tail mirror) will be drawn
+by a klayout.db script and simulated again after extraction. That layout is not
+built yet. Its extracted netlist must carry, besides capacitance, the series
+resistance of the tank and bank routing, computed from the drawn squares and
+vias. The tank reactance is about 29 ohm at 915 MHz, so a series resistance r
+adds r/29^2 of loss, and 0.1 ohm a side is already more than the whole net
+plateau. G0, the plateau current and the GAIN range must then be sized with it
+included.
