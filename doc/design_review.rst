@@ -74,8 +74,8 @@ on transistors so far.
      - trnoise does not repeat, so the two rx75 runs saw different noise.
      - serious
      - All noise comes from seeded trrandom sequences, which repeat within a deck.
-     - tests/cases/rx75_ripple_zero.sp, rx75 with the ripple set to zero, must read
-       0.0 dB. *Not run yet* in CI.
+     - tests/cases/rx75_ripple_zero.sp, rx75 with the ripple set to zero, read 0.0 dB
+       and 0 errors at tt, run by hand (make case-ripple-zero). It is not run in CI.
    * - R9
      - An uncascoded tail sees the full ripple and moves gm by 0.5%.
      - serious
@@ -121,11 +121,13 @@ These cases came from a second reading of the plan and the specification.
      - GAIN is chosen from DOUT alone: a noise-free -87 dBm tone, DOUT starting low, and a
        five-step successive approximation for the lowest code whose first strobe returns
        DOUT high. Every receive bench uses it.
-     - search script in every receive bench; tested on a stand-in (test_bench_scripts).
+     - search_gain.spice in every receive bench; tested on a stand-in
+       (test_bench_scripts).
    * - C4
      - At GAIN 16 a die with 7% low gm does not oscillate in test mode, and a nominal one
        starts too slowly for 400 ns.
      - serious
      - Test mode adds 15 uA to the plateau's 50 uA (about 30%), whatever the GAIN code.
        The trim bench starts the oscillator from port noise, with no tank kick.
-     - trim bench prints startup_ns; select prints the test-to-receive offset.
+     - trim bench prints startup_ns (252 ns at tt, in a run that the co-simulated
+       counter then voids); select prints the test-to-receive offset (-0.17% at tt).

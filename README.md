@@ -4,9 +4,9 @@ gunquench is a 915 MHz super-regenerative wake-up receiver for a wearable patch
 monitor, in IHP SG13G2 at 1.2 V. It detects on-off keying at -75 dBm, runs in
 linear mode with a sloped quench, and has a test mode for production trim. The
 circuits are hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim and
-rppd. The coil and the L-match are lumped application parts. The datasheet is in
-`doc/datasheet.md`, the review of the plan in `doc/design_review.rst`, and each
-design failure met on the way in `doc/notes/`.
+rppd. The coil and the L-match are lumped application parts. The gunquench
+datasheet, the gunquench design review and a short note on each design failure
+met on the way are kept under `doc/`.
 
 ## 1 Block diagram
 
@@ -28,7 +28,55 @@ The blocks inside the box are the IP.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below are from the schematic (no layout is extracted yet) at the
+typical corner (tt, 1.20 V, 27 C). Each was printed by the named bench in one
+run with `signoff sim` on 2026-12-22, except rx82's, which come from a
+`signoff run` of the same day. Nothing here comes from the model, which is not
+built yet. A row marked open is listed, with its
+reason, in `signoff/pending`.
+
+| Row | Limit | Figure at tt | Bench | State |
+|---|---|---|---|---|
+| sensitivity_75 | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot and in two of three mismatch samples |
+| sensitivity_82 | 0 errors in 12 periods | 0 | rx82 | met at tt |
+| sensitivity_85 (stretch) | 0 errors in 12 periods | 3 | rx85 | unmet, gates nothing |
+| selectivity_20mhz | at least 12 dB | 15.4 dB | select | open: fails at ss_hot |
+| ripple_envelope | at most 1.5 dB | 0.14 dB | rx75 | open: fails at ss_hot |
+| ripple_errors | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot |
+| quench_residue | at most 20 uV | 0.05 uV | residue | met at tt |
+| trim_frequency | at most 0.5% | 0.077% (914.3 MHz), printed before the run was voided | trim | open: the co-simulated counter voids the run |
+| trim_count | at most 1 count | not read (COUNT 0) | trim | open: the co-simulated counter voids the run |
+| test_startup | at most 400 ns | 252 ns (tank), 37 ns (DIVOUT), printed before the run was voided | trim | open: the co-simulated counter voids the run |
+| port_leakage (stretch) | at most -60 dBm | -71.9 dBm, printed before the run was voided | trim | gates nothing |
+| supply_current | at most 1.5 mA | 1.095 mA | rx82 | met at tt |
+| model_envelope | at most 2 dB | none | model | open: not built |
+
+The review figures at the typical corner follow. The -75 dBm envelope and its
+compression are from rx75, the -82 dBm ones from rx82, both against a build-up
+20 dB smaller, noise off.
+
+| Figure | Value | Bench |
+|---|---|---|
+| peak tank envelope, -75 dBm | 55.3 mV, 1.45 dB compressed | rx75 |
+| peak tank envelope, -82 dBm | 28.1 mV, 0.31 dB compressed | rx82 |
+| TRIM and GAIN codes chosen | 14 and 23 (15 in trim, at 25 ps) | rx75, rx82, trim |
+| test-mode frequency at that TRIM | 914.26 MHz | rx75 |
+| test-to-receive frequency offset | -0.17% | select |
+| noise figure, pair at its crossing | 8.3 dB (2.15 nV/rtHz at the port) | noise |
+| t1, t2 | 38.6 ns, 210.6 ns | quench |
+| G'(t1), A- | 31.6 kS/s, 26.8 pF | quench |
+| rx75 second run at 0 mV ripple | 0.0 dB, 0 errors | rx75_ripple_zero (case) |
+
+The noise in the receive benches is an estimate. ngspice's devices make no
+noise in a transient, so the bench adds the source's noise at 290 K times the
+noise figure from the noise bench (8.3 dB) at the 50 ohm port, as two seeded
+quadrature sequences around 915 MHz.
+
+Over the corners, the searches chose TRIM 1 at ss_hot and ss_cold and 30 at
+ff_cold, and GAIN 8 at ss_cold and 6 at ff_cold. At ss_hot the GAIN search
+ends on code 31, so the plateau's plus 8% range is too small there, and every
+rx75 and select figure at that corner reads as failed. Corners and mismatch are
+the next stage of the design.
 
 ## 3 Sign-off
 
@@ -53,6 +101,15 @@ Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`).
 
 `.ci/run` installs what it uses and calls `make test`.
 
+The unit tests check the project's own measuring scripts on inputs with known
+answers. The TRIM and GAIN searches and the reception script (error count,
+ripple shift, supply current) run against a behavioural stand-in of the top
+cell in `tests/cases/`, which must give TRIM 15, GAIN 20, no errors and a
+0.83 dB shift, 12 errors with DOUT inverted, and failing figures with a silent
+tank. The log reader behind `make demo` is tested on a written log and on a
+log with a missing period or a garbled bit. The scripts of the select, trim,
+residue, quench and noise benches have no tests yet, and are listed as open.
+
 ## 5 Simulation cost
 
 Each bench was run once at the typical corner on the schematic with
@@ -69,7 +126,7 @@ times of the whole bench, searches included.
 | rx85 | searches, 7.3 us | 1421 s |
 | rx82 | searches, compression, 7.9 us | 1514 s |
 | rx75 with zero ripple (case) | searches, 12.5 us | 2191 s |
-| trim | searches and 2.9 us at 25 ps | TRIM_CPU |
+| trim | TRIM search and 2.9 us at 25 ps | not measured alone |
 
 A 12-period receive run (5.22 us at a 50 ps step) takes about 1000 s, against
 the plan's 6 CPU minutes, so the plan is missed by a factor of about 3 and the
