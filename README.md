@@ -30,20 +30,20 @@ The blocks inside the box are the IP.
 
 The figures below are from the schematic (no layout is extracted yet) at the
 typical corner (tt, 1.20 V, 27 C). Each was printed by the named bench in one
-run with `signoff sim` on 2026-12-22, except rx82's, which come from a
-`signoff run` of the same day. Nothing here comes from the model, which is not
+run with `signoff sim` on 2026-12-22, except those of rx75, rx82 and rx85,
+which come from the whole `signoff run` that `.ci/run` made the same day. Nothing here comes from the model, which is not
 built yet. A row marked open is listed, with its
 reason, in `signoff/pending`.
 
 | Row | Limit | Figure at tt | Bench | State |
 |---|---|---|---|---|
-| sensitivity_75 | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot and in two of three mismatch samples |
+| sensitivity_75 | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot, ff_cold and in all three mismatch samples |
 | sensitivity_82 | 0 errors in 12 periods | 0 | rx82 | met at tt |
 | sensitivity_85 (stretch) | 0 errors in 12 periods | 3 | rx85 | unmet, gates nothing |
 | selectivity_20mhz | at least 12 dB | 15.4 dB | select | open: fails at ss_hot |
-| ripple_envelope | at most 1.5 dB | 0.14 dB | rx75 | open: fails at ss_hot |
-| ripple_errors | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot |
-| quench_residue | at most 20 uV | 0.05 uV | residue | met at tt |
+| ripple_envelope | at most 1.5 dB | 0.12 dB | rx75 | open: fails at ss_hot |
+| ripple_errors | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot and ff_cold |
+| quench_residue | at most 20 uV | 0.05 uV | residue | met at every corner (at most 1.6 uV, ff_cold) |
 | trim_frequency | at most 0.5% | 0.077% (914.3 MHz), printed before the run was voided | trim | open: the co-simulated counter voids the run |
 | trim_count | at most 1 count | not read (COUNT 0) | trim | open: the co-simulated counter voids the run |
 | test_startup | at most 400 ns | 252 ns (tank), 37 ns (DIVOUT), printed before the run was voided | trim | open: the co-simulated counter voids the run |
@@ -133,7 +133,7 @@ the plan's 6 CPU minutes, so the plan is missed by a factor of about 3 and the
 item is open. The receiver simulates about 240 MOS devices, each a PSP model,
 at every step. The whole CI runs rx75 and trim at four corners and three
 mismatch seeds, select and residue at four corners and rx82 and rx85 once,
-about 600 CPU minutes, so it takes CI_WALL on 8 cores against the planned 45
+about 700 CPU minutes, so it took about 110 minutes on 8 cores against the planned 45
 minutes.
 
 Receive benches use a 50 ps step. In two runs of the quench bench by hand at
