@@ -80,6 +80,11 @@ if first le 3 or first ge 94 or second le 95 or second ge 149
   let measured = 0
 end
 
+* an envelope near round-off at t1 is no ringing tank
+if exp(averages[first]) lt 1e-7
+  let measured = 0
+end
+
 * curvature of ln E over 6 ns each side of t1
 let curvature = (averages[first - 3] + averages[first + 3] - 2*averages[first])/36e-18
 

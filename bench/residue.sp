@@ -35,7 +35,8 @@ meas tran left_high max vd from=410n to=420n
 meas tran left_low min vd from=410n to=420n
 let build_mv = 1000*(build_high - build_low)/2
 let tank_uv  = 1e6*(left_high - left_low)/2
-if build_high le build_low or left_high lt left_low
+* a build-up under 5 mV tests nothing, so it fails the figure
+if build_mv lt 5 or left_high lt left_low
   let tank_uv = 1e9
 end
 echo "build_mv = $&build_mv"

@@ -90,7 +90,8 @@ end
 alterparam trim = $&trim_code
 
 echo "trim_code = $&trim_code"
-echo "test_freq_mhz = $&trim_freq"
+let trim_freq_mhz = trim_freq/1e6
+echo "test_freq_mhz = $&trim_freq_mhz"
 let trim_freq_error_pct = 100*(trim_freq - target)/target
 echo "test_freq_error_pct = $&trim_freq_error_pct"
 echo "search_ok = $&search_ok"

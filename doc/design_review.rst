@@ -129,5 +129,37 @@ These cases came from a second reading of the plan and the specification.
      - serious
      - Test mode adds 15 uA to the plateau's 50 uA (about 30%), whatever the GAIN code.
        The trim bench starts the oscillator from port noise, with no tank kick.
-     - trim bench prints startup_ns (252 ns at tt, in a run that the co-simulated
-       counter then voids); select prints the test-to-receive offset (-0.17% at tt).
+     - trim bench prints startup_ns from its counted run at every corner; select prints
+       the test-to-receive offset (-0.17% at tt).
+
+3 Review of the first circuit
+=============================
+
+These cases came from running the first circuit's trim bench and its counter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The counter's Icarus image under d_cosim works only in the first analysis of an
+       ngspice process, so a trim bench that searched first and counted last was voided,
+       and its runs took up to 45 minutes.
+     - blocker
+     - The trim bench is a command bench. The search and the counted run are two ngspice
+       processes, and a mismatch sample, which judges freq_error_pct alone, leaves out
+       the counted run.
+     - trim rows at every corner and sample, in sign-off; the command bench is tested on
+       the stand-in (test_trim_bench).
+   * - R22
+     - With a band between in_low and in_high on the bridges into the counter, each
+       QCLK edge counted twice: 40 counts against 100 at 50 MHz, DONE at 1.62 us.
+     - blocker
+     - in_low equals in_high (0.6 V) on every bridge into the counter.
+     - counter-only deck, 100 counts at 50 MHz and 915 at 457.5 MHz (test_trim_bench);
+       trim_count at every corner, in sign-off.

@@ -13,11 +13,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "standin_rx.sp"
 
 
-def run_standin(settings=""):
+def run_standin(settings="", compression=False):
     """Figures printed by the stand-in deck, with extra control lines first."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not installed")
     text = DECK.read_text().replace("set tstep = 50p", "set tstep = 50p\n" + settings, 1)
+    if compression:
+        text = text.replace("let rx_compression = 0", "let rx_compression = 1")
     with tempfile.TemporaryDirectory() as folder:
         deck = pathlib.Path(folder) / "deck.sp"
         deck.write_text(text)
@@ -35,7 +37,7 @@ class Scripts(unittest.TestCase):
 
     def test_trim_search_finds_the_known_code(self):
         self.assertEqual(self.nominal["trim_code"], 15)
-        self.assertAlmostEqual(self.nominal["test_freq_mhz"], 915.0e6, delta=0.2e6)
+        self.assertAlmostEqual(self.nominal["test_freq_mhz"], 915.0, delta=0.2)
 
     def test_gain_search_finds_the_known_code(self):
         self.assertEqual(self.nominal["gain_code"], 20)
@@ -52,6 +54,11 @@ class Scripts(unittest.TestCase):
         swapped = run_standin("alterparam standin_swap = 1")
         self.assertEqual(swapped["errors"], 12)
         self.assertEqual(swapped["ripple_errors"], 12)
+
+    def test_compression_is_the_known_ratio(self):
+        figures = run_standin(compression=True)
+        self.assertAlmostEqual(figures["envelope_mv"], 10.0, delta=0.1)
+        self.assertAlmostEqual(figures["compression_db"], 2.0, delta=0.05)
 
     def test_silent_tank_fails_every_figure(self):
         silent = run_standin("alterparam standin_tank = 0")

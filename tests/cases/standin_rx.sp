@@ -4,7 +4,6 @@ stand-in reception for the bench scripts
 * standin_rx.sp    Bench scripts against the behavioural stand-in
 * ==============================================================================
 
-.global envelope
 .param vdd = 1.2
 .include tests/cases/standin_receiver.spice
 .include bench/receiver.spice

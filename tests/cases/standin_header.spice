@@ -1,0 +1,6 @@
+* ==============================================================================
+* standin_header.spice    Header for the stand-in in place of the kit
+* ==============================================================================
+
+.option method=trap reltol=1e-4
+.param vdd=1.2

@@ -1,0 +1,147 @@
+# ==============================================================================
+# test_measuring_benches.py    Select, residue and quench decks on a stand-in
+# ==============================================================================
+
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+RECEIVER = "tests/cases/standin_receiver.spice"
+FRONTEND = "tests/cases/standin_frontend.spice"
+BOLTZMANN = 1.380649e-23
+
+
+def run_bench(bench, settings="", standin=RECEIVER, failing=False):
+    """Figures of a bench deck with a stand-in in place of the receiver, or
+    those printed before ngspice stopped where the run is meant to fail."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    title, body = (ROOT / "bench" / bench).read_text().split("\n", 1)
+    text = f"{title}\n.param vdd = 1.2\n.include {standin}\n{settings}\n{body}"
+    with tempfile.TemporaryDirectory() as folder:
+        deck = pathlib.Path(folder) / "deck.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
+                              text=True, timeout=600)
+    if done.returncode != 0 and not failing:
+        raise RuntimeError(f"ngspice failed on {bench}: {done.stdout[-500:]}")
+    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+
+
+class Select(unittest.TestCase):
+
+    def test_rejection_is_the_worse_side(self):
+        figures = run_bench("select.sp")
+        self.assertAlmostEqual(figures["rejection_low_db"], 12.04, delta=0.1)
+        self.assertAlmostEqual(figures["rejection_high_db"], 20.0, delta=0.1)
+        self.assertAlmostEqual(figures["rejection_db"], 12.04, delta=0.1)
+
+    def test_rejection_is_the_worse_side_when_swapped(self):
+        figures = run_bench("select.sp", ".param standin_low = 0.1\n.param standin_high = 0.25")
+        self.assertAlmostEqual(figures["rejection_low_db"], 20.0, delta=0.1)
+        self.assertAlmostEqual(figures["rejection_db"], 12.04, delta=0.1)
+
+    def test_receive_offset_is_the_known_shift(self):
+        figures = run_bench("select.sp")
+        self.assertAlmostEqual(figures["test_to_receive_pct"], 0.2, delta=0.02)
+        self.assertAlmostEqual(figures["on_channel_mv"], 10.0, delta=0.1)
+
+    def test_silent_tank_fails(self):
+        figures = run_bench("select.sp", ".param standin_tank = 0")
+        self.assertEqual(figures["rejection_db"], -99)
+
+
+class Residue(unittest.TestCase):
+
+    def test_residue_is_the_known_level(self):
+        figures = run_bench("residue.sp")
+        # -50 dBm is 25 dB over the stand-in's 10 mV point, to the power 0.9
+        level = 10*10**(0.9*25/20)
+        self.assertAlmostEqual(figures["build_mv"], level, delta=0.01*level)
+        self.assertAlmostEqual(figures["tank_uv"], level, delta=0.03*level)
+
+    def test_silent_tank_fails(self):
+        figures = run_bench("residue.sp", ".param standin_tank = 0")
+        self.assertGreater(figures["tank_uv"], 20)
+
+
+class Quench(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = run_bench("quench.sp", ".param standin_window = 1")
+
+    def test_crossings(self):
+        self.assertAlmostEqual(self.figures["t1_ns"], 100, delta=2)
+        self.assertAlmostEqual(self.figures["t2_ns"], 220, delta=2)
+
+    def test_slope_and_area(self):
+        self.assertAlmostEqual(self.figures["g_slope_ks"], 20, delta=1)
+        self.assertAlmostEqual(self.figures["area_pf"], 48, delta=1.5)
+
+    def test_tank_capacitance(self):
+        expected = 1e12/((2*3.141592654*912e6*1.002)**2*5e-9)
+        self.assertAlmostEqual(self.figures["tank_c_pf"], expected, delta=0.02)
+
+    def test_silent_tank_fails(self):
+        figures = run_bench("quench.sp", ".param standin_window = 1\n.param standin_tank = 0")
+        self.assertEqual(figures["t1_ns"], -1)
+        self.assertEqual(figures["area_pf"], -1)
+
+
+def standin_noise_figure_db(frequency):
+    """Noise figure of the front-end stand-in from its resistors at 27 C."""
+    omega = 2*math.pi*frequency
+    four_kt = 4*BOLTZMANN*300.15
+    series = 50 + 1/(1j*omega*2.0e-12) + 4.35
+    shunt = 5.17 + 1j*omega*18e-9
+
+    def parallel(*impedances):
+        return 1/sum(1/impedance for impedance in impedances)
+
+    gain = parallel(shunt, 200)/(parallel(shunt, 200) + series)
+    referred = four_kt*4.35
+    referred += four_kt*5.17*abs(parallel(series, 200)/(parallel(series, 200) + shunt)/gain)**2
+    referred += four_kt/200*abs(parallel(series, shunt, 200)/gain)**2
+    coil = four_kt*0.72/abs(0.72 + 1j*omega*2.5e-9)**2
+    referred += coil/(2*20e-3**2*abs(gain)**2)
+    return 10*math.log10(1 + referred/(4*BOLTZMANN*290*50))
+
+
+def standin_crossing_ua(frequency):
+    """Tail current at which 8.69 S/A cancels the coil's loss."""
+    omega = 2*math.pi*frequency
+    coil = (1/(2*(0.72 + 1j*omega*2.5e-9))).real
+    return 1e6*coil/8.69
+
+
+class Noise(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = run_bench("noise.sp", standin=FRONTEND)
+
+    def test_crossing_is_the_known_tail(self):
+        frequency = 1e6*self.figures["crossing_f0_mhz"]
+        self.assertAlmostEqual(self.figures["crossing_iq_ua"] / standin_crossing_ua(frequency), 1,
+                               delta=0.01)
+
+    def test_noise_figure_is_the_known_one(self):
+        frequency = 1e6*self.figures["crossing_f0_mhz"]
+        self.assertAlmostEqual(self.figures["nf_db"], standin_noise_figure_db(frequency), delta=0.05)
+
+    def test_tank_out_of_band_fails(self):
+        figures = run_bench("noise.sp", standin=FRONTEND, failing=True,
+                            settings=".param standin_tank_pf = 1")
+        self.assertEqual(figures["nf_db"], 99)
+        self.assertEqual(figures["crossing_f0_mhz"], -1e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()

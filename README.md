@@ -31,7 +31,8 @@ The blocks inside the box are the IP.
 The figures below are from the schematic (no layout is extracted yet) at the
 typical corner (tt, 1.20 V, 27 C). Each was printed by the named bench in one
 run with `signoff sim` on 2026-12-22, except those of rx75, rx82 and rx85,
-which come from the whole `signoff run` that `.ci/run` made the same day. Nothing here comes from the model, which is not
+which come from the whole `signoff run` that `.ci/run` made the same day, and
+those of trim, from `signoff sim` on 2026-12-23. Nothing here comes from the model, which is not
 built yet. A row marked open is listed, with its
 reason, in `signoff/pending`.
 
@@ -44,10 +45,10 @@ reason, in `signoff/pending`.
 | ripple_envelope | at most 1.5 dB | 0.12 dB | rx75 | open: fails at ss_hot |
 | ripple_errors | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot and ff_cold |
 | quench_residue | at most 20 uV | 0.05 uV | residue | met at every corner (at most 1.6 uV, ff_cold) |
-| trim_frequency | at most 0.5% | 0.077% (914.3 MHz), printed before the run was voided | trim | open: the co-simulated counter voids the run |
-| trim_count | at most 1 count | not read (COUNT 0) | trim | open: the co-simulated counter voids the run |
-| test_startup | at most 400 ns | 252 ns (tank), 37 ns (DIVOUT), printed before the run was voided | trim | open: the co-simulated counter voids the run |
-| port_leakage (stretch) | at most -60 dBm | -71.9 dBm, printed before the run was voided | trim | gates nothing |
+| trim_frequency | at most 0.5% | 0.125% (913.85 MHz at TRIM 15), 0.117 to 0.126% in the three mismatch samples | trim | met at tt |
+| trim_count | at most 1 count | 0.53 (911 counts at 910.47 MHz) | trim | met at tt |
+| test_startup | at most 400 ns | 228 ns | trim | met at tt |
+| port_leakage (stretch) | at most -60 dBm | -72.1 dBm | trim | met at tt, gates nothing |
 | supply_current | at most 1.5 mA | 1.095 mA | rx82 | met at tt |
 | model_envelope | at most 2 dB | none | model | open: not built |
 
@@ -102,13 +103,19 @@ Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`).
 `.ci/run` installs what it uses and calls `make test`.
 
 The unit tests check the project's own measuring scripts on inputs with known
-answers. The TRIM and GAIN searches and the reception script (error count,
-ripple shift, supply current) run against a behavioural stand-in of the top
-cell in `tests/cases/`, which must give TRIM 15, GAIN 20, no errors and a
-0.83 dB shift, 12 errors with DOUT inverted, and failing figures with a silent
-tank. The log reader behind `make demo` is tested on a written log and on a
-log with a missing period or a garbled bit. The scripts of the select, trim,
-residue, quench and noise benches have no tests yet, and are listed as open.
+answers, on behavioural stand-ins in `tests/cases/` that have the ports of the
+real cells.
+
+| Script | Known answers | Failing inputs |
+|---|---|---|
+| TRIM and GAIN searches, reception | TRIM 15, GAIN 20, no errors, a 0.83 dB ripple shift, 2.0 dB of compression | 12 errors with DOUT inverted, failing figures with a silent tank |
+| select | 12.04 dB from the worse side, in both orders, and a 0.2% test-to-receive offset | a silent tank |
+| residue | a -50 dBm build-up and the 0.1% left after it | a silent tank |
+| quench | t1, t2, G'(t1) and A- of a window with known G(t) | a silent tank |
+| noise | the crossing current and the noise figure computed from the stand-in's resistors | a tank resonating out of band |
+| trim command bench | TRIM 15, 915 counts, start-up 180 ns, the leakage computed through the L-match, no counted run in a mismatch sample | a silent tank, a search ending on code 31, a missing header |
+| counter under d_cosim | 100 counts at 50 MHz and 915 at 457.5 MHz | |
+| reception log reader (`make demo`) | a written log | a missing period, a garbled bit, an empty log |
 
 ## 5 Simulation cost
 
@@ -138,6 +145,9 @@ minutes.
 
 Receive benches use a 50 ps step. In two runs of the quench bench by hand at
 the typical corner, with envdet and the divider replaced by capacitive loads,
-A- at 50 ps was 24.50 pF against 24.76 pF at 25 ps, which is 0.18 dB of gain. The trim bench, whose
+A- at 50 ps was 24.50 pF against 24.76 pF at 25 ps, which is 0.18 dB of gain. The trim bench's search, whose
 frequency is judged against 915.0 MHz, uses 25 ps, because the trapezoidal
-method lowers the simulated frequency by (w h)^2 / 12, 0.17% at 25 ps.
+method lowers the simulated frequency by (w h)^2 / 12, 0.17% at 25 ps. Its
+counted run compares the count with the frequency simulated in the same run,
+so it uses 50 ps and reltol 1e-3, because the counter's DIVOUT events double
+its time points.

@@ -79,8 +79,14 @@ measures it and its neighbour toward 915.0 MHz and keeps the nearer. GAIN is
 chosen next, in reception, from DOUT alone. A noise-free tone at -87 dBm is
 applied, DOUT starts low, and a five-step successive approximation finds the
 lowest code whose first strobe returns DOUT high. The receive benches run the
-same two searches. A search that ends on code 0 or 31 makes every figure of its
-bench fail.
+same two searches. A search that ends on code 0 or 31 fails the figures of a
+receive bench, and the frequency figure of the trim bench.
+
+The counter needs a reset edge on RST_N before START. START is raised before a
+QCLK rising edge, the gate then opens on that edge and stays open for five QCLK
+periods, and DONE rises one period after the gate closes, when COUNT is read.
+The trim bench raises START at 301 ns, so the gate runs from 420 ns to 2.42 us
+and DONE rises at 2.82 us.
 
 ## 6 Drawn core
 

@@ -9,6 +9,8 @@ in the last run the co-simulator saw no ports and its outputs stayed at their
 power-on value. A deck with the counter alone shows the same: 915 counts in
 its first transient and 0 in a second one, whether or not reset comes between.
 
-The fix is to run the search and the counted run as two ngspice processes,
-with the chosen code passed from one to the other, which makes trim a command
-bench. It is not built yet, so the trim rows stay open.
+The trim bench is now a command bench. The search runs in one ngspice
+process, and the counted run, whose transient is the only analysis of its
+process, in a second one, with the chosen code written into its deck. The
+search also printed its test-mode frequency in hertz under a name in MHz,
+which is mended.
