@@ -11,7 +11,6 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
-TARGET_HZ = 915.0e6
 
 # A fault in any of these voids the run, whatever the figures say.
 FATAL = ("mismatched XSPICE", "Timestep too small", "simulation(s) aborted",

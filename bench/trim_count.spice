@@ -67,7 +67,8 @@ let half_rail = rail/2
 meas tran entered when v(test)=$&half_rail rise=1
 meas tran grown when va=$&level rise=1 td=$&entered
 meas tran divided when v(divout)=$&half_rail rise=4 td=$&entered
-if final le 0 or entered lt 0 or grown lt 0 or divided lt 0
+* a tank under 1 mV at the end has not started, whatever its crossings say
+if final lt 1e-3 or entered lt 0 or grown lt 0 or divided lt 0
   let measured = 0
 end
 let startup = grown

@@ -4,6 +4,7 @@ stand-in reception for the bench scripts
 * standin_rx.sp    Bench scripts against the behavioural stand-in
 * ==============================================================================
 
+.option seed=1
 .param vdd = 1.2
 .include tests/cases/standin_receiver.spice
 .include bench/receiver.spice

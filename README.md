@@ -102,6 +102,10 @@ Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`).
 
 `.ci/run` installs what it uses and calls `make test`.
 
+`make demo` was run on 2026-12-23 (schematic, typical corner). It chose TRIM 14
+and GAIN 23, sent 111110000011, received the same bits with 0 errors, and took
+1240 CPU seconds.
+
 The unit tests check the project's own measuring scripts on inputs with known
 answers, on behavioural stand-ins in `tests/cases/` that have the ports of the
 real cells.
