@@ -5,14 +5,20 @@ gunquench quench residue
 * ==============================================================================
 
 * GAIN 31 and a -50 dBm tone during the first period only, then RF and noise
-* off. TRIM stays at 16, because the residue hardly depends on tuning.
+* off. TRIM comes from the test-mode search, because at TRIM 16 the ss corners
+* are tuned some 5% away and the tone built up only 2 mV there.
 
 .include bench/receiver.spice
 
 .control
-set num_threads=1
 set tstep = 50p
-alterparam trim     = 16
+.endc
+
+.include bench/search_trim.spice
+
+.control
+alterparam test     = 0
+alterparam kick     = 0
 alterparam gain     = 31
 alterparam dbm      = -50
 alterparam ook      = 1
@@ -36,7 +42,7 @@ meas tran left_low min vd from=410n to=420n
 let build_mv = 1000*(build_high - build_low)/2
 let tank_uv  = 1e6*(left_high - left_low)/2
 * a build-up under 5 mV tests nothing, so it fails the figure
-if build_mv lt 5 or left_high lt left_low
+if build_mv lt 5 or left_high lt left_low or search_ok = 0
   let tank_uv = 1e9
 end
 echo "build_mv = $&build_mv"

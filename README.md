@@ -28,33 +28,35 @@ The blocks inside the box are the IP.
 
 ## 2 Results
 
-The figures below are from the schematic (no layout is extracted yet) at the
-typical corner (tt, 1.20 V, 27 C). Each was printed by the named bench in one
-run with `signoff sim` on 2026-12-22, except those of rx75, rx82 and rx85,
-which come from the whole `signoff run` that `.ci/run` made the same day, and
-those of trim, from `signoff sim` on 2026-12-23. Nothing here comes from the model, which is not
-built yet. A row marked open is listed, with its
-reason, in `signoff/pending`.
+The figures below are from the schematic (no layout is extracted yet). Each
+comes from the whole `signoff run` that `.ci/run` made on a clean clone on
+2026-12-23, except quench_residue, whose bench changed after that run (it now
+runs the trim search first) and whose ss_hot figure comes from one
+`signoff sim` run of the new bench. Nothing here comes from the model, which is
+not built yet. A row marked open is listed, with its reason, in
+`signoff/pending`.
 
-| Row | Limit | Figure at tt | Bench | State |
-|---|---|---|---|---|
-| sensitivity_75 | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot, ff_cold and in all three mismatch samples |
-| sensitivity_82 | 0 errors in 12 periods | 0 | rx82 | met at tt |
-| sensitivity_85 (stretch) | 0 errors in 12 periods | 3 | rx85 | unmet, gates nothing |
-| selectivity_20mhz | at least 12 dB | 15.4 dB | select | open: fails at ss_hot |
-| ripple_envelope | at most 1.5 dB | 0.12 dB | rx75 | open: fails at ss_hot |
-| ripple_errors | 0 errors in 12 periods | 0 | rx75 | open: fails at ss_hot and ff_cold |
-| quench_residue | at most 20 uV | 0.05 uV | residue | met at every corner (at most 1.6 uV, ff_cold) |
-| trim_frequency | at most 0.5% | 0.125% (913.85 MHz at TRIM 15), 0.117 to 0.126% in the three mismatch samples | trim | met at tt |
-| trim_count | at most 1 count | 0.53 (911 counts at 910.47 MHz) | trim | met at tt |
-| test_startup | at most 400 ns | 228 ns | trim | met at tt |
-| port_leakage (stretch) | at most -60 dBm | -72.1 dBm | trim | met at tt, gates nothing |
-| supply_current | at most 1.5 mA | 1.095 mA | rx82 | met at tt |
-| model_envelope | at most 2 dB | none | model | open: not built |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|
+| sensitivity_75 | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open: judged on three mismatch samples, which fail (GAIN 31, 5 errors, a timestep fault) |
+| sensitivity_82 | 0 errors in 12 periods | 0 | | | | met |
+| sensitivity_85 (stretch) | 0 errors in 12 periods | 3 | | | | unmet, gates nothing |
+| selectivity_20mhz | at least 12 dB | 15.4 dB | GAIN search ends on 31 | 17.9 dB | 12.9 dB | open |
+| ripple_envelope | at most 1.5 dB | 0.12 dB | GAIN search ends on 31 | 0.15 dB | 0.24 dB | open |
+| ripple_errors | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open |
+| quench_residue | at most 20 uV | 0.05 uV | 0.06 uV (new bench) | build-up of 2 mV only (old bench) | 1.6 uV | met at tt and ff_cold on the old bench and at ss_hot on the new one; no whole run of the new bench is quoted here |
+| trim_frequency | at most 0.5% | 0.125%, and 0.117 to 0.126% in three mismatch samples | 0.125% | 0.161% | search ends on code 31 | met, as judged on the samples; ff_cold is listed |
+| trim_count | at most 1 count | 0.53 | 1.50 | 0.02 | 0.22 | open |
+| test_startup | at most 400 ns | 228 ns | 1036 ns | 262 ns | 165 ns | open |
+| port_leakage (stretch) | at most -60 dBm | -72.1 dBm | -80.0 dBm | -74.2 dBm | -70.9 dBm | met, gates nothing |
+| supply_current | at most 1.5 mA | 1.095 mA | | | | met |
+| model_envelope | at most 2 dB | none | | | | open: not built |
 
 The review figures at the typical corner follow. The -75 dBm envelope and its
 compression are from rx75, the -82 dBm ones from rx82, both against a build-up
-20 dB smaller, noise off.
+20 dB smaller, noise off, in the whole run of 2026-12-23. The noise, quench and
+select figures come from `signoff sim` runs on 2026-12-22, and the ripple-zero
+case from `make case-ripple-zero` the same day.
 
 | Figure | Value | Bench |
 |---|---|---|
@@ -123,29 +125,30 @@ real cells.
 
 ## 5 Simulation cost
 
-Each bench was run once at the typical corner on the schematic with
-`signoff sim`, one ngspice thread each, while 8 to 16 ngspice runs shared the
-machine's 8 cores, so the times below are somewhat high. They are user CPU
-times of the whole bench, searches included.
+The whole `signoff run` of 2026-12-23 took 4024 s on 8 cores, with 8 ngspice
+runs of one thread each at a time. The report gives the spec check's time only,
+so the time of each run below is the span from its deck to the last line of its
+log in the run's folder, which is its CPU time to within the sharing of the
+cores. The searches are included.
 
-| Bench | Simulated | CPU time |
+| Bench | Runs | Time of one run |
 |---|---|---|
-| noise | .ac search and .noise | 19 s |
-| quench | 0.44 us | 123 s |
-| residue | 0.43 us | 120 s |
-| select | trim and gain search, 3.9 us | 1310 s |
-| rx85 | searches, 7.3 us | 1421 s |
-| rx82 | searches, compression, 7.9 us | 1514 s |
-| rx75 with zero ripple (case) | searches, 12.5 us | 2191 s |
-| trim | TRIM search and 2.9 us at 25 ps | not measured alone |
+| rx75 | tt, ss_hot, ss_cold, ff_cold, three samples | 2226 to 2613 s (2436 s at tt) |
+| rx82 | tt | 1410 s |
+| rx85 | tt | 1307 s |
+| select | four corners | 1087 to 1477 s (1215 s at tt) |
+| trim | four corners, search and counted run | 973 to 1206 s (356 s and 850 s at tt) |
+| trim | three samples, search only | 326 to 345 s |
+| residue | four corners, without the search | 78 to 111 s |
+| residue with the search, run alone | ss_hot | 239 s |
+| demo, run alone | tt | 1240 s |
 
-A 12-period receive run (5.22 us at a 50 ps step) takes about 1000 s, against
-the plan's 6 CPU minutes, so the plan is missed by a factor of about 3 and the
-item is open. The receiver simulates about 240 MOS devices, each a PSP model,
-at every step. The whole CI runs rx75 and trim at four corners and three
-mismatch seeds, select and residue at four corners and rx82 and rx85 once,
-about 700 CPU minutes, so it took about 110 minutes on 8 cores against the planned 45
-minutes.
+The sum is about 500 CPU minutes against the 300 planned, and the run took
+67 minutes against 45, so the item is open. A 12-period receive run (5.22 us
+at a 50 ps step) takes about 1000 s, against the plan's 6 CPU minutes. The
+receiver simulates about 240 MOS devices, each a PSP model, at every step, and
+device load is about 90% of the time. Three attempts on the step and the
+tolerances are recorded in the design notes.
 
 Receive benches use a 50 ps step. In two runs of the quench bench by hand at
 the typical corner, with envdet and the divider replaced by capacitive loads,
