@@ -68,7 +68,9 @@ on transistors so far.
    * - R7
      - The first plan's CI needed 264 to 300 CPU minutes.
      - serious
-     - Two-point trim search, residue without a search, short benches for faults.
+     - Two-point trim search, short benches for faults. residue ran without a search
+       at first, but at TRIM 16 the ss corners built up nothing, so it now runs the
+       trim search.
      - CPU time of each bench in the README. The whole CI is still over its plan.
    * - R8
      - trnoise does not repeat, so the two rx75 runs saw different noise.

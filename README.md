@@ -30,9 +30,7 @@ The blocks inside the box are the IP.
 
 The figures below are from the schematic (no layout is extracted yet). Each
 comes from the whole `signoff run` that `.ci/run` made on a clean clone on
-2026-12-23, except quench_residue, whose bench changed after that run (it now
-runs the trim search first) and whose ss_hot figure comes from one
-`signoff sim` run of the new bench. Nothing here comes from the model, which is
+2026-12-23. Nothing here comes from the model, which is
 not built yet. A row marked open is listed, with its reason, in
 `signoff/pending`.
 
@@ -44,7 +42,7 @@ not built yet. A row marked open is listed, with its reason, in
 | selectivity_20mhz | at least 12 dB | 15.4 dB | GAIN search ends on 31 | 17.9 dB | 12.9 dB | open |
 | ripple_envelope | at most 1.5 dB | 0.12 dB | GAIN search ends on 31 | 0.15 dB | 0.24 dB | open |
 | ripple_errors | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open |
-| quench_residue | at most 20 uV | 0.05 uV | 0.06 uV (new bench) | build-up of 2 mV only (old bench) | 1.6 uV | met at tt and ff_cold on the old bench and at ss_hot on the new one; no whole run of the new bench is quoted here |
+| quench_residue | at most 20 uV | 0.05 uV (129 mV build-up) | 0.06 uV (57 mV) | 0.06 uV (117 mV) | 1.50 uV (138 mV) | met |
 | trim_frequency | at most 0.5% | 0.125%, and 0.117 to 0.126% in three mismatch samples | 0.125% | 0.161% | search ends on code 31 | met, as judged on the samples; ff_cold is listed |
 | trim_count | at most 1 count | 0.53 | 1.50 | 0.02 | 0.22 | open |
 | test_startup | at most 400 ns | 228 ns | 1036 ns | 262 ns | 165 ns | open |
@@ -125,26 +123,25 @@ real cells.
 
 ## 5 Simulation cost
 
-The whole `signoff run` of 2026-12-23 took 4024 s on 8 cores, with 8 ngspice
-runs of one thread each at a time. The report gives the spec check's time only,
-so the time of each run below is the span from its deck to the last line of its
-log in the run's folder, which is its CPU time to within the sharing of the
-cores. The searches are included.
+The whole `signoff run` of the last `.ci/run` on 2026-12-23 took 4555 s on 8
+cores, with 8 ngspice runs of one thread each at a time. The report gives the
+spec check's time only, so the time of each run below is the span from its
+deck to the last line of its log in the run's folder, which is its CPU time to
+within the sharing of the cores. The searches are included.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| rx75 | tt, ss_hot, ss_cold, ff_cold, three samples | 2226 to 2613 s (2436 s at tt) |
-| rx82 | tt | 1410 s |
-| rx85 | tt | 1307 s |
-| select | four corners | 1087 to 1477 s (1215 s at tt) |
-| trim | four corners, search and counted run | 973 to 1206 s (356 s and 850 s at tt) |
-| trim | three samples, search only | 326 to 345 s |
-| residue | four corners, without the search | 78 to 111 s |
-| residue with the search, run alone | ss_hot | 239 s |
+| rx75 | tt, ss_hot, ss_cold, ff_cold, three samples | 2307 to 2777 s (2504 s at tt) |
+| rx82 | tt | 1589 s |
+| rx85 | tt | 1485 s |
+| select | four corners | 1269 to 1480 s (1412 s at tt) |
+| trim | four corners, search and counted run | 1040 to 1192 s (1158 s at tt) |
+| trim | three samples, search only | 340 to 351 s |
+| residue | four corners, trim search included | 351 to 453 s (435 s at tt) |
 | demo, run alone | tt | 1240 s |
 
-The sum is about 500 CPU minutes against the 300 planned, and the run took
-67 minutes against 45, so the item is open. A 12-period receive run (5.22 us
+The sum is about 560 CPU minutes against the 300 planned, and the run took
+76 minutes against 45, so the item is open. A 12-period receive run (5.22 us
 at a 50 ps step) takes about 1000 s, against the plan's 6 CPU minutes. The
 receiver simulates about 240 MOS devices, each a PSP model, at every step, and
 device load is about 90% of the time. Three attempts on the step and the
