@@ -3,30 +3,22 @@
 # ==============================================================================
 
 import pathlib
-import re
-import shutil
-import subprocess
-import tempfile
+import sys
 import unittest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from decks import ROOT, run_deck  # noqa: E402
+
 DECK = ROOT / "tests" / "cases" / "standin_rx.sp"
 
 
 def run_standin(settings="", compression=False):
     """Figures printed by the stand-in deck, with extra control lines first."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not installed")
     text = DECK.read_text().replace("set tstep = 50p", "set tstep = 50p\n" + settings, 1)
     if compression:
         text = text.replace("let rx_compression = 0", "let rx_compression = 1")
-    with tempfile.TemporaryDirectory() as folder:
-        deck = pathlib.Path(folder) / "deck.sp"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed: {done.stderr[-500:]}")
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", done.stdout)}
+    return run_deck(text)
 
 
 class Scripts(unittest.TestCase):

@@ -4,14 +4,13 @@
 
 import math
 import pathlib
-import re
-import shutil
-import subprocess
-import tempfile
+import sys
 import unittest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from decks import ROOT, run_deck  # noqa: E402
+
 RECEIVER = "tests/cases/standin_receiver.spice"
 FRONTEND = "tests/cases/standin_frontend.spice"
 BOLTZMANN = 1.380649e-23
@@ -20,18 +19,9 @@ BOLTZMANN = 1.380649e-23
 def run_bench(bench, settings="", standin=RECEIVER, failing=False):
     """Figures of a bench deck with a stand-in in place of the receiver, or
     those printed before ngspice stopped where the run is meant to fail."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not installed")
     title, body = (ROOT / "bench" / bench).read_text().split("\n", 1)
-    text = f"{title}\n.param vdd = 1.2\n.include {standin}\n{settings}\n{body}"
-    with tempfile.TemporaryDirectory() as folder:
-        deck = pathlib.Path(folder) / "deck.sp"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
-                              text=True, timeout=600)
-    if done.returncode != 0 and not failing:
-        raise RuntimeError(f"ngspice failed on {bench}: {done.stdout[-500:]}")
-    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    return run_deck(f"{title}\n.param vdd = 1.2\n.include {standin}\n{settings}\n{body}",
+                    failing=failing)
 
 
 class Select(unittest.TestCase):

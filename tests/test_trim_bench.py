@@ -12,9 +12,11 @@ import sys
 import tempfile
 import unittest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from decks import ROOT, figures, run_deck  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 def run_trim(folder, netlist=None, header=None, seed=""):
@@ -25,8 +27,7 @@ def run_trim(folder, netlist=None, header=None, seed=""):
                        SIGNOFF_DIR=str(folder), SIGNOFF_SEED=seed)
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "trim.py")], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=600)
-    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-    return done.returncode, figures, done.stderr
+    return done.returncode, figures(done.stdout), done.stderr
 
 
 def standin_leak_dbm():
@@ -106,15 +107,10 @@ class Counter(unittest.TestCase):
     def count(self, frequency):
         text = (CASES / "counter_alone.sp").read_text()
         text = text.replace(".param fdiv = 457.5e6", f".param fdiv = {frequency}")
-        with tempfile.TemporaryDirectory() as folder:
-            deck = pathlib.Path(folder) / "deck.sp"
-            deck.write_text(text)
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT,
-                                  capture_output=True, text=True, timeout=300)
-        figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-        if "count" not in figures:
-            raise RuntimeError(f"no count from the counter deck: {done.stdout[-500:]}")
-        return figures
+        found = run_deck(text, timeout=300)
+        if "count" not in found:
+            raise RuntimeError("no count from the counter deck")
+        return found
 
     def test_counter_at_915_mhz(self):
         figures = self.count(457.5e6)
