@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim demo test case-ripple-zero check-tools clean
+.PHONY: all cosim demo test case-ripple-zero crossings check-tools clean
 
 all: cosim
 
@@ -47,6 +47,11 @@ test: check-tools cosim
 # minutes, so it is run by hand and its result recorded in the README)
 case-ripple-zero: check-tools cosim
 	$(SIGNOFF) sim signoff/gunquench.toml rx75_ripple_zero --corner tt
+
+# Each block's shortest bench at the crossed corners, outside CI. The table
+# goes to doc/crossings.md, and a missed budget ends the target with an error.
+crossings: check-tools
+	python3 tools/crossings.py
 
 clean:
 	rm -rf build

@@ -2,11 +2,11 @@
 gunquench design review
 =====================================
 
-The plan was reviewed twice before the circuits were drawn up. Each finding below
-was worked with numbers against the plan, and the circuits and benches now carry
-its fix. The last column names the bench or run that covers the finding. A
-finding marked *not run yet* has its fix in the design, but no run has shown it
-on transistors so far.
+The plan was reviewed twice before the circuits were drawn up, and again after
+the first circuit ran. Each finding below was worked with numbers against the
+plan. The last column names the bench or run that covers the finding. A finding
+marked *not run yet* has its fix in the design, but no run has shown it on
+transistors so far, and one marked *not built yet* has its fix in the plan only.
 
 1 First review
 ==============
@@ -137,7 +137,9 @@ These cases came from a second reading of the plan and the specification.
 3 Review of the first circuit
 =============================
 
-These cases came from running the first circuit's trim bench and its counter.
+The first circuit was read device by device, one period of it was simulated at
+tt with its waveforms plotted, and the whole sign-off run was repeated. The
+cases below came from those runs and from the trim bench and its counter.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +150,56 @@ These cases came from running the first circuit's trim bench and its counter.
      - Severity
      - Fix
      - Covered by
+   * - R10
+     - The gain came from a 170 ns plateau only 0.16 mS above the tank loss, so 1% of
+       gm moved the envelope by 3 dB. The GAIN search ran off the top at ss_hot and in
+       one mismatch sample, and chose 6 at ff_cold against 23 at tt.
+     - blocker
+     - The window is a triangle in G(t): a linear ramp from a pedestal through the
+       crossing, reversed by a comparator about 1.5 sigma after t1. GAIN[5:0] spans
+       76% to 123% of the tail in 0.75% steps.
+     - *Not built yet*. The triangle quench and GAIN[5:0] are not in the signed-off
+       circuit.
+   * - R11
+     - The ramp reached its plateau 5 ns after t1 (C1), so the 20 MHz rejection was
+       15.4 dB at tt and 12.9 dB at ff_cold.
+     - serious
+     - G(t) is linear within 10% of G'(t1) from t1 - sigma to t1 + sigma.
+     - *Not built yet*. select at every corner shows the present rejection.
+   * - R12
+     - The detector compared its peak hold with a replica's hold, and the replica's
+       mismatch moved the tank amplitude at threshold from 6 to over 16 mV across three
+       samples.
+     - blocker
+     - A baseline hold is sampled before t1 through the same path as the peak, and the
+       slicer compares the two.
+     - *Not built yet*. rx75 mismatch samples show the present spread.
+   * - R13
+     - The threshold equalled about 14 mV of tank, so -75 dBm built up to 55 mV, 1.45 dB
+       compressed at tt.
+     - serious
+     - envdet's gain puts the threshold at 4 to 6 mV of tank.
+     - rx75 prints compression_db at every corner. The fix is *not built yet*.
+   * - R14
+     - TRIM chose code 1 at the ss corners and 30 at ff_cold, and the drawn core's
+       routing moves every code down by two or more.
+     - blocker
+     - The bank unit is 0.9% of C (0.45% of frequency) and 31 units are 28% of C, with
+       the fixed part set so the chosen code lies between 3 and 28.
+     - *Not built yet*. trim at every corner and sample shows the present codes.
+   * - R15
+     - Capacitance-only extraction leaves out the tank routing (C2), about 0.15 ohm a
+       side, some 20% of the coil's loss.
+     - serious
+     - The routing resistance is estimated from drawn squares and vias and carried as a
+       wire load in the top cell.
+     - *Not built yet*, as the drawn core is not.
+   * - R16
+     - Every receive bench sized its port noise from the tt noise figure.
+     - serious
+     - Each receive bench runs .noise at its own corner first and prints nf_db.
+     - *Not built yet*. The receive benches still size their noise from the tt
+       figure of the noise bench (8.3 dB).
    * - R17
      - The counter's Icarus image under d_cosim works only in the first analysis of an
        ngspice process, so a trim bench that searched first and counted last was voided,
@@ -158,6 +210,14 @@ These cases came from running the first circuit's trim bench and its counter.
        the counted run.
      - trim rows at every corner and sample, in sign-off; the command bench is tested on
        the stand-in (test_trim_bench).
+   * - R21
+     - At ff_cold the GAIN search chose code 6 from the first strobe after power-up,
+       and the receive run at that code missed every carrier-on period.
+     - serious
+     - RESET holds the detector from power-up until the first window, and every receive
+       bench checks at its chosen code that a -86 dBm tone after a carrier-off period
+       sets DOUT.
+     - *Not built yet*.
    * - R22
      - With a band between in_low and in_high on the bridges into the counter, each
        QCLK edge counted twice: 40 counts against 100 at 50 MHz, DONE at 1.62 us.
@@ -165,3 +225,41 @@ These cases came from running the first circuit's trim bench and its counter.
      - in_low equals in_high (0.6 V) on every bridge into the counter.
      - counter-only deck, 100 counts at 50 MHz and 915 at 457.5 MHz (test_trim_bench);
        trim_count at every corner, in sign-off.
+
+4 Review of the revised plan
+============================
+
+The triangle window, the detector and the budgets were worked through again with
+numbers from the specification and the revised plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - A carrier-off period is all noise. At 8.3 dB noise figure, 25 kS/s and a -87 dBm
+       search tone the threshold sits at 3.4 sigma at tt and near 2.1 to 2.6 sigma at
+       ss_hot, so 17 to 77% of seed sets err somewhere.
+     - blocker
+     - Noise figure back within 7.3 dB, G'(t1) 20 kS/s, a -86 dBm search tone, 0.75%
+       GAIN steps, the receive frequency within 0.15% of 915.0 MHz after trim, and
+       hysteresis at most 15% of the threshold.
+     - *Not built yet*. rx75 at every corner and sample shows the present errors.
+   * - R19
+     - With a 0.4% LSB the cap_cmim corners alone spend 25.4 codes, and ff_cold lands
+       one code from 31 before any wire load.
+     - serious
+     - The LSB is near 0.45% of frequency and the bank at least 28% of C.
+     - *Not built yet*.
+   * - R20
+     - A 25 ps noise step puts a breakpoint every 25 ps, and a 0.84 us deck took 42.6 s
+       against 5.6 s with a 2 ns step.
+     - serious
+     - The noise sequences have a 5 ns step, and mismatch samples of the trim bench
+       leave out the counted run.
+     - CPU time of each bench in the README.

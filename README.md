@@ -99,6 +99,7 @@ Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`).
 | `make demo` | runs the receiver at the typical corner on an OOK pattern at -75 dBm and prints the sent and received bits |
 | `make test` | builds the counter's co-simulation image, runs the unit tests, prints the open items and runs `signoff run` |
 | `make case-ripple-zero` | rx75 with its second run at zero ripple, which must read 0.0 dB |
+| `make crossings` | each block's shortest bench at the crossed corners of `signoff/crossings/crossings.toml`, outside CI, into `doc/crossings.md` |
 
 `.ci/run` installs what it uses and calls `make test`.
 
