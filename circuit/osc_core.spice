@@ -37,46 +37,111 @@ XC1  CASC  VSS   cap_cmim w=10u l=10u
 * Fixed tank capacitance
 * ------------------------------------------------------------------------------
 
-* four quarters for a common-centroid array
-XC2  TANKP TANKN cap_cmim w=29.3u l=29.3u
-XC3  TANKP TANKN cap_cmim w=29.3u l=29.3u
-XC4  TANKN TANKP cap_cmim w=29.3u l=29.3u
-XC5  TANKN TANKP cap_cmim w=29.3u l=29.3u
+* four quarters for a common-centroid array, sized so tt tunes near code 14
+XC2  TANKP TANKN cap_cmim w=28.45u l=28.45u
+XC3  TANKP TANKN cap_cmim w=28.45u l=28.45u
+XC4  TANKN TANKP cap_cmim w=28.45u l=28.45u
+XC5  TANKN TANKP cap_cmim w=28.45u l=28.45u
 
 * ------------------------------------------------------------------------------
-* Trim bank, binary sections of 42 fF differential
+* Trim bank, 31 units of 55 fF differential
 * ------------------------------------------------------------------------------
 
-* A section is a cap_cmim on each tank node with a switch between them.
-* Its inner nodes are pulled to VSS when selected and to VDD when not, so the
-* off switch sees full reverse bias and little junction capacitance.
-XB0 TANKP TANKN TRIM0 VDD VSS trim_section units=1
-XB1 TANKP TANKN TRIM1 VDD VSS trim_section units=2
-XB2 TANKP TANKN TRIM2 VDD VSS trim_section units=4
-XB3 TANKP TANKN TRIM3 VDD VSS trim_section units=8
-XB4 TANKP TANKN TRIM4 VDD VSS trim_section units=16
+* One unit is 0.9% of the tank, so the LSB is 0.45% of frequency and the 31
+* units are 28% of C. Every unit is its own instance so the drawn array can
+* place the sections about a common centre.
+
+XU0   TANKP  TANKN  SIDEP0 SIDEN0 trim_unit
+
+XU1   TANKP  TANKN  SIDEP1 SIDEN1 trim_unit
+XU2   TANKP  TANKN  SIDEP1 SIDEN1 trim_unit
+
+XU3   TANKP  TANKN  SIDEP2 SIDEN2 trim_unit
+XU4   TANKP  TANKN  SIDEP2 SIDEN2 trim_unit
+XU5   TANKP  TANKN  SIDEP2 SIDEN2 trim_unit
+XU6   TANKP  TANKN  SIDEP2 SIDEN2 trim_unit
+
+XU7   TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+XU8   TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+XU9   TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+XU10  TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+XU11  TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+XU12  TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+XU13  TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+XU14  TANKP  TANKN  SIDEP3 SIDEN3 trim_unit
+
+XU15  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU16  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU17  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU18  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU19  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU20  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU21  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU22  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU23  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU24  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU25  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU26  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU27  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU28  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU29  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+XU30  TANKP  TANKN  SIDEP4 SIDEN4 trim_unit
+
+* ------------------------------------------------------------------------------
+* Section switches, 10 um a unit
+* ------------------------------------------------------------------------------
+
+* on-resistance about 30 ohm a unit, section Q near 100
+* Inner nodes are pulled to VSS when selected and to VDD when not, so the off
+* switch sees full reverse bias and little junction capacitance.
+
+XMS0  SIDEP0 TRIM0 SIDEN0 VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMDP0 SIDEP0 TRIM0 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN0 SIDEN0 TRIM0 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUP0 SIDEP0 TRIM0 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUN0 SIDEN0 TRIM0 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCWP0 SIDEP0 VSS cparasitic c=1f
+XCWN0 SIDEN0 VSS cparasitic c=1f
+
+XMS1  SIDEP1 TRIM1 SIDEN1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMDP1 SIDEP1 TRIM1 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN1 SIDEN1 TRIM1 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUP1 SIDEP1 TRIM1 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUN1 SIDEN1 TRIM1 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCWP1 SIDEP1 VSS cparasitic c=2f
+XCWN1 SIDEN1 VSS cparasitic c=2f
+
+XMS2  SIDEP2 TRIM2 SIDEN2 VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMDP2 SIDEP2 TRIM2 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN2 SIDEN2 TRIM2 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUP2 SIDEP2 TRIM2 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUN2 SIDEN2 TRIM2 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCWP2 SIDEP2 VSS cparasitic c=4f
+XCWN2 SIDEN2 VSS cparasitic c=4f
+
+XMS3  SIDEP3 TRIM3 SIDEN3 VSS sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XMDP3 SIDEP3 TRIM3 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN3 SIDEN3 TRIM3 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUP3 SIDEP3 TRIM3 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUN3 SIDEN3 TRIM3 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCWP3 SIDEP3 VSS cparasitic c=8f
+XCWN3 SIDEN3 VSS cparasitic c=8f
+
+XMS4  SIDEP4 TRIM4 SIDEN4 VSS sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+XMDP4 SIDEP4 TRIM4 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN4 SIDEN4 TRIM4 VSS     VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUP4 SIDEP4 TRIM4 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMUN4 SIDEN4 TRIM4 VDD     VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCWP4 SIDEP4 VSS cparasitic c=16f
+XCWN4 SIDEN4 VSS cparasitic c=16f
 
 .ends osc_core
 
 * ------------------------------------------------------------------------------
-* Bank section of 1 to 16 units
+* Bank unit, 110 fF on each tank node
 * ------------------------------------------------------------------------------
 
-.subckt trim_section TANKP TANKN SEL VDD VSS units=1
-
-* 84 fF a side for each unit
-XCP  TANKP SIDEP cap_cmim w=7.5u l={7.5u*units}
-XCN  TANKN SIDEN cap_cmim w=7.5u l={7.5u*units}
-
-* on-resistance 30 ohm a unit, section Q near 100
-XMS  SIDEP SEL SIDEN VSS sg13_lv_nmos w={8u*units} l=0.13u ng={2*units} as={1.2p+1.52p*units} ad={1.52p*units} ps={8.6u+8.76u*units} pd={8.76u*units}
-
-* inner-node bias, long so the tank sees no loss
-XMDP SIDEP SEL VSS   VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMDN SIDEN SEL VSS   VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMUP SIDEP SEL VDD   VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMUN SIDEN SEL VDD   VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCW1 SIDEP VSS cparasitic c={1f*units}
-XCW2 SIDEN VSS cparasitic c={1f*units}
-
-.ends trim_section
+.subckt trim_unit TANKP TANKN SIDEP SIDEN
+XCP TANKP SIDEP cap_cmim w=8.55u l=8.55u
+XCN TANKN SIDEN cap_cmim w=8.55u l=8.55u
+.ends trim_unit

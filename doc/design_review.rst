@@ -186,7 +186,9 @@ cases below came from those runs and from the trim bench and its counter.
      - blocker
      - The bank unit is 0.9% of C (0.45% of frequency) and 31 units are 28% of C, with
        the fixed part set so the chosen code lies between 3 and 28.
-     - *Not built yet*. trim at every corner and sample shows the present codes.
+     - Built in the schematic. The trim bench chose 16 at tt and 29 at ff_cold, and
+       the residue bench's search 6 at ss_hot and ss_cold (signoff sim, schematic).
+       The drawn core's extraction is not yet in the receiver's rows.
    * - R15
      - Capacitance-only extraction leaves out the tank routing (C2), about 0.15 ohm a
        side, some 20% of the coil's loss.
@@ -255,7 +257,7 @@ numbers from the specification and the revised plan alone.
        one code from 31 before any wire load.
      - serious
      - The LSB is near 0.45% of frequency and the bank at least 28% of C.
-     - *Not built yet*.
+     - Built in the schematic with R14. Codes 3 to 28 are not yet met at ff_cold (29).
    * - R20
      - A 25 ps noise step puts a breakpoint every 25 ps, and a 0.84 us deck took 42.6 s
        against 5.6 s with a 2 ns step.

@@ -28,7 +28,11 @@ The blocks inside the box are the IP.
 
 ## 2 Results
 
-The figures below are from the schematic (no layout is extracted yet). Each
+The oscillator core is drawn (`make layout`) and signed off on its own by
+`signoff/osc_core.toml`, as the datasheet's section 6 describes. The receiver's
+rows still simulate the schematic core.
+
+The figures below are from the schematic. Each
 comes from the whole `signoff run` that `.ci/run` made on a clean clone on
 2026-12-23. Nothing here comes from the model, which is
 not built yet. A row marked open is listed, with its reason, in
@@ -97,7 +101,9 @@ Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`).
 | Command | What it does |
 |---|---|
 | `make demo` | runs the receiver at the typical corner on an OOK pattern at -75 dBm and prints the sent and received bits |
-| `make test` | builds the counter's co-simulation image, runs the unit tests, prints the open items and runs `signoff run` |
+| `make layout` | draws osc_core into build/layout/ with `$PYTHON_EXE` (which has the klayout module) and renders doc/osc_core_layout.png |
+| `make extracted` | extracts the drawn core and merges its fingers into build/extracted/ |
+| `make test` | builds the counter's co-simulation image and the drawn core, runs the unit tests, prints the open items and runs `signoff run` on every configuration |
 | `make case-ripple-zero` | rx75 with its second run at zero ripple, which must read 0.0 dB |
 | `make crossings` | each block's shortest bench at the crossed corners of `signoff/crossings/crossings.toml`, outside CI, into `doc/crossings.md` |
 

@@ -72,7 +72,9 @@ typical corner.
 
 ## 5 Production trim
 
-TRIM is chosen first, in test mode. Test mode adds 15 uA to the plateau's 50 uA
+The trim bank has 31 units of 55 fF differential (0.9% of the tank, so about
+0.45% of frequency a code) in binary sections, 28% of the tank in all. TRIM is
+chosen first, in test mode. Test mode adds 15 uA to the plateau's 50 uA
 whatever the GAIN code, so the oscillator starts at every GAIN code. A tester
 measures the frequency at TRIM 8 and 24, interpolates the code in 1/f^2,
 measures it and its neighbour toward 915.0 MHz and keeps the nearer. GAIN is
@@ -90,11 +92,41 @@ and DONE rises at 2.82 us.
 
 ## 6 Drawn core
 
-The oscillator core (the pair, the trim bank and the tail mirror) will be drawn
-by a klayout.db script and simulated again after extraction. That layout is not
-built yet. Its extracted netlist must carry, besides capacitance, the series
-resistance of the tank and bank routing, computed from the drawn squares and
-vias. The tank reactance is about 29 ohm at 915 MHz, so a series resistance r
-adds r/29^2 of loss, and 0.1 ohm a side is already more than the whole net
-plateau. G0, the plateau current and the GAIN range must then be sized with it
-included.
+The oscillator core (the pair, the trim bank and the tail mirror) is drawn by
+`layout/osc_core.py` with klayout.db. The pair is a common-centroid quad with
+dummies, the 31 bank units and the four fixed quarters sit in a common-centroid
+array with a dummy ring, the tail mirror is interdigitated, and ptap rings guard
+the NMOS devices. The core measures 191.0 by 235.4 um. `make layout` writes the
+GDS under build/ and the plot below.
+
+![osc_core layout](osc_core_layout.png)
+
+The core has its own sign-off configuration, `signoff/osc_core.toml`, of kind
+analog. DRC has no violation, LVS matches, and the tuning range of the core with
+its coil (bench core_tuning, 90 uA into IQ, 0.1 pF a side) is checked at every
+corner on the extracted netlist. One planted layout fault (the TRIM3 and TRIM4
+labels swapped) is caught by LVS. The table gives the ring frequency at TRIM 0
+and TRIM 31 at a 10 ps step, from the schematic and from the extracted layout
+(signoff sim and signoff run of that configuration, 2026-12-23).
+
+| Corner | Schematic, MHz | Extracted, MHz |
+|---|---|---|
+| tt | 992.1 to 863.9 | 968.1 to 855.0 |
+| ss_hot | 947.6 to 824.4 | 926.2 to 816.5 |
+| ss_cold | 948.1 to 824.8 | 926.8 to 817.0 |
+| ff_cold | 1043.2 to 909.3 | 1015.9 to 899.1 |
+
+The extraction adds 1.07 pF of wiring capacitance in all, of which 51 fF lies
+across the tank and 110 to 130 fF from each tank node to VSS, and about 8 to
+20 fF on each unit's inner nodes against 1 fF in the schematic. The receiver's
+rows still simulate the schematic core, because the fixed quarters must first
+be resized for this capacitance, which is an open item. Magic extracts each finger as
+a device (139 MOS), and `tools/merge_fingers.py` merges them back into the
+schematic's 33 for simulation, keeping every capacitor.
+
+The series resistance of the drawn routing, estimated from its squares and vias
+with the kit's typical sheet and via values, is about 0.05 ohm a side from the
+port to the pair and the bank, about 1 ohm in each drain of the pair, and about
+4.1 ohm for each bank unit's inner nodes (0.26 ohm for the 16-unit section).
+The extraction holds capacitance only, so these values are not yet in any
+simulation.
