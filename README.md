@@ -33,40 +33,40 @@ The oscillator core is drawn (`make layout`) and signed off on its own by
 rows still simulate the schematic core.
 
 The figures below are from the schematic. Each
-comes from the whole `signoff run` that `.ci/run` made on a clean clone on
-2026-12-23. Nothing here comes from the model, which is
+comes from the whole `signoff run` that `.ci/run` made on a clean clone of the
+commit that brought the drawn core and the bank of 0.45% steps, on 2026-12-23. Nothing here comes from the model, which is
 not built yet. A row marked open is listed, with its reason, in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
-| sensitivity_75 | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open: judged on three mismatch samples, which fail (GAIN 31, 5 errors, a timestep fault) |
+| sensitivity_75 | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open: judged on three mismatch samples, which fail (7 and 5 errors, a timestep fault) |
 | sensitivity_82 | 0 errors in 12 periods | 0 | | | | met |
 | sensitivity_85 (stretch) | 0 errors in 12 periods | 3 | | | | unmet, gates nothing |
-| selectivity_20mhz | at least 12 dB | 15.4 dB | GAIN search ends on 31 | 17.9 dB | 12.9 dB | open |
-| ripple_envelope | at most 1.5 dB | 0.12 dB | GAIN search ends on 31 | 0.15 dB | 0.24 dB | open |
+| selectivity_20mhz | at least 12 dB | 14.7 dB | GAIN search ends on 31 | 19.7 dB | 14.0 dB | open |
+| ripple_envelope | at most 1.5 dB | 0.16 dB | GAIN search ends on 31 | 0.16 dB | 0.22 dB | open |
 | ripple_errors | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open |
-| quench_residue | at most 20 uV | 0.05 uV (129 mV build-up) | 0.06 uV (57 mV) | 0.06 uV (117 mV) | 1.50 uV (138 mV) | met |
-| trim_frequency | at most 0.5% | 0.125%, and 0.117 to 0.126% in three mismatch samples | 0.125% | 0.161% | search ends on code 31 | met, as judged on the samples; ff_cold is listed |
-| trim_count | at most 1 count | 0.53 | 1.50 | 0.02 | 0.22 | open |
-| test_startup | at most 400 ns | 228 ns | 1036 ns | 262 ns | 165 ns | open |
-| port_leakage (stretch) | at most -60 dBm | -72.1 dBm | -80.0 dBm | -74.2 dBm | -70.9 dBm | met, gates nothing |
-| supply_current | at most 1.5 mA | 1.095 mA | | | | met |
+| quench_residue | at most 20 uV | 0.05 uV (117 mV build-up) | 0.06 uV (52 mV) | 0.06 uV (113 mV) | 1.45 uV (135 mV) | met |
+| trim_frequency | at most 0.5% | 0.153%, and 0.153 to 0.161% in three mismatch samples | 0.181% | 0.214% | 0.126% | met, as judged on the samples |
+| trim_count | at most 1 count | 0.0006 | 22.0 | 0.49 | 0.38 | open |
+| test_startup | at most 400 ns | 255 ns | 2566 ns | 275 ns | 172 ns | open |
+| port_leakage (stretch) | at most -60 dBm | -72.4 dBm | -91.9 dBm | -74.6 dBm | -71.3 dBm | met, gates nothing |
+| supply_current | at most 1.5 mA | 1.106 mA | | | | met |
 | model_envelope | at most 2 dB | none | | | | open: not built |
 
 The review figures at the typical corner follow. The -75 dBm envelope and its
 compression are from rx75, the -82 dBm ones from rx82, both against a build-up
-20 dB smaller, noise off, in the whole run of 2026-12-23. The noise, quench and
-select figures come from `signoff sim` runs on 2026-12-22, and the ripple-zero
-case from `make case-ripple-zero` the same day.
+20 dB smaller, noise off, and the codes and the offset from rx75, trim and
+select, all in the same whole run. The noise, quench and ripple-zero figures
+come from runs on 2026-12-22 with the first bank, which have not been repeated.
 
 | Figure | Value | Bench |
 |---|---|---|
-| peak tank envelope, -75 dBm | 55.3 mV, 1.45 dB compressed | rx75 |
-| peak tank envelope, -82 dBm | 28.1 mV, 0.31 dB compressed | rx82 |
-| TRIM and GAIN codes chosen | 14 and 23 (15 in trim, at 25 ps) | rx75, rx82, trim |
-| test-mode frequency at that TRIM | 914.26 MHz | rx75 |
-| test-to-receive frequency offset | -0.17% | select |
+| peak tank envelope, -75 dBm | 52.8 mV, 1.38 dB compressed | rx75 |
+| peak tank envelope, -82 dBm | 26.7 mV, 0.29 dB compressed | rx82 |
+| TRIM and GAIN codes chosen | 16 and 30 (16 in trim, at 25 ps) | rx75, rx82, trim |
+| test-mode frequency at that TRIM | 916.40 MHz (25 ps) | trim |
+| test-to-receive frequency offset | -0.16% | select |
 | noise figure, pair at its crossing | 8.3 dB (2.15 nV/rtHz at the port) | noise |
 | t1, t2 | 38.6 ns, 210.6 ns | quench |
 | G'(t1), A- | 31.6 kS/s, 26.8 pF | quench |
@@ -77,11 +77,12 @@ noise in a transient, so the bench adds the source's noise at 290 K times the
 noise figure from the noise bench (8.3 dB) at the 50 ohm port, as two seeded
 quadrature sequences around 915 MHz.
 
-Over the corners, the searches chose TRIM 1 at ss_hot and ss_cold and 30 at
-ff_cold, and GAIN 8 at ss_cold and 6 at ff_cold. At ss_hot the GAIN search
+Over the corners, the searches chose TRIM 6 at ss_hot and ss_cold and 28 or 29
+at ff_cold, and GAIN 13 at ss_cold and 9 at ff_cold. At ss_hot the GAIN search
 ends on code 31, so the plateau's plus 8% range is too small there, and every
-rx75 and select figure at that corner reads as failed. Corners and mismatch are
-the next stage of the design.
+rx75 and select figure at that corner reads as failed. The new bank loads the
+tank about 3.5% more at its chosen code than the first one, which moved GAIN at
+tt from 23 to 30. Corners and mismatch are the next stage of the design.
 
 ## 3 Sign-off
 
@@ -130,8 +131,10 @@ real cells.
 
 ## 5 Simulation cost
 
-The whole `signoff run` of the last `.ci/run` on 2026-12-23 took 4555 s on 8
-cores, with 8 ngspice runs of one thread each at a time. The report gives the
+The last `.ci/run` (the drawn core and the new bank) took 2290 s for the
+receiver's spec check and about 2 minutes for osc_core's own configuration, on
+8 cores with other simulations running beside it, and its run times were not
+taken. The run before it, on 2026-12-23, took 4555 s on 8 cores, with 8 ngspice runs of one thread each at a time. The report gives the
 spec check's time only, so the time of each run below is the span from its
 deck to the last line of its log in the run's folder, which is its CPU time to
 within the sharing of the cores. The searches are included.
