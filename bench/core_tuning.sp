@@ -38,7 +38,7 @@ VTRIM2 TRIM2  0     {vdd*(floor(trim/4)  - 2*floor(trim/8))}
 VTRIM3 TRIM3  0     {vdd*(floor(trim/8)  - 2*floor(trim/16))}
 VTRIM4 TRIM4  0     {vdd*floor(trim/16)}
 
-* 1 ns of 6 mA across the tank, about 1 mV differential
+* 1 ns of 6 mA across the tank, about 1 V differential on its 6 pF
 IKICK  TANKN  TANKP pulse(0 6m 0.5n 0.1n 0.1n 0.9n 1)
 
 .control
