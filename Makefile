@@ -37,7 +37,7 @@ demo: check-tools cosim
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: check-tools cosim layout
+test: check-tools cosim extracted
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 	@echo "signoff/pending, the open items:"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \

@@ -4,10 +4,7 @@ divider bench: tank drive, test-mode start-up, DIVOUT into 50 fF
 * divider.sp    Division, start-up, supply current and tank load
 * ==============================================================================
 
-* The tank is an ideal differential sine around VDD from 0 ohm, fin with vpk
-* peak differential. TEST is driven from 0 ohm and rises at 50 ns in 200 ps.
-* DIVOUT drives 50 fF to ground. The bias cell takes 10 uA into IBIAS from a
-* supply of its own, so IDD is the divider alone.
+* The bias cell has a supply of its own, so IDD is the divider alone.
 
 .include ../circuit/bias.spice
 .include ../circuit/divider.spice
@@ -28,9 +25,15 @@ XBIAS nb pb vddb 0 bias
 * Stimulus and load
 * ------------------------------------------------------------------------------
 
-VTP   tankp  0 dc {vdd} ac 0.5     sin({vdd} {vpk/2}  {fin})
-VTN   tankn  0 dc {vdd} ac 0.5 180 sin({vdd} {-vpk/2} {fin})
-VTEST test   0 pulse(0 {vdd} 50n 200p 200p 1 2)
+* Each tank side drives through 15 ohm, the reactance of its 12 pF half of the
+* tank at 915 MHz.
+VTP   srcp   0 dc {vdd} ac 0.5     sin({vdd} {vpk/2}  {fin})
+VTN   srcn   0 dc {vdd} ac 0.5 180 sin({vdd} {-vpk/2} {fin})
+RTP   srcp   tankp 15
+RTN   srcn   tankn 15
+* TEST from a logic output
+VTEST srct   0 pulse(0 {vdd} 50n 200p 200p 1 2)
+RTEST srct   test  200
 CL    divout 0 50f
 
 XDUT tankp tankn test divout nb pb vddd 0 divider
@@ -80,9 +83,9 @@ echo "gload_on_us = $&gload_on_us"
 * of meas, so a point that does not divide prints a failing figure rather than
 * an old value.
 compose freqs values $&fin 850e6 915e6 1000e6 850e6 915e6 1000e6
-compose amps  values $&vpk 0.06  0.06  0.06   0.4   0.4   0.4
+compose amps  values $&vpk 0.04  0.04  0.04   0.08  0.08  0.08
 compose stops values 600n  200n  200n  200n   200n  200n  200n
-set tags = ( main ratio_850_60 ratio_915_60 ratio_1000_60 ratio_850_400 ratio_915_400 ratio_1000_400 )
+set tags = ( main ratio_850_40 ratio_915_40 ratio_1000_40 ratio_850_80 ratio_915_80 ratio_1000_80 )
 
 let run = 0
 while run lt 7

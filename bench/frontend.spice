@@ -4,7 +4,7 @@
 
 * The quench is replaced by a bench current into IQ, so the tank can be held at
 * any point of its conductance ramp for .op, .ac and .noise. Envdet and the
-* divider load the tank as in reception (DETON high, TEST low). The deck
+* divider load the tank as in reception (TEST low). The deck
 * includes the coil and the L-match.
 
 .param tail_ua  = 0
@@ -21,12 +21,17 @@ XFMATCH  FPORT  FRFIN  0 lmatch
 XFCOIL   FTANKP FTANKN FVDD coil
 
 XFBIAS   FIBIAS FPB FVDD 0 bias
-XFLNA    FRFIN FTANKP FTANKN FPB FVDD 0 lna
-XFOSC    FTANKP FTANKN FIQ FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FPB FVDD 0 osc_core
-XFENVDET FTANKP FTANKN FVDD 0 FENVP FENVN FIBIAS FPB FVDD 0 envdet
-XFDIV    FTANKP FTANKN 0 FDIVOUT FIBIAS FPB FVDD 0 divider
-XFCW1    FTANKP 0      cparasitic c=20f
-XFCW2    FTANKN 0      cparasitic c=20f
+XFLNA    FRFIN FCOREP FCOREN FPB FVDD 0 lna
+XFOSC    FCOREP FCOREN FIQ FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FPB FVDD 0 osc_core
+XFENVDET FCOREP FCOREN 0 0 0 0 FBASEP FBASEN FPEAKP FPEAKN FIBIAS FPB FVDD 0
++        envdet
+XFDIV    FCOREP FCOREN 0 FDIVOUT FIBIAS FPB FVDD 0 divider
+
+* wire loads of the top cell
+XFRW1    FTANKP FCOREP Rparasitic r=0.13
+XFRW2    FTANKN FCOREN Rparasitic r=0.13
+XFCW1    FCOREP 0      cparasitic c=20f
+XFCW2    FCOREN 0      cparasitic c=20f
 
 VFTRIM0  FTRIM0 0      {vdd*(floor(fe_trim)    - 2*floor(fe_trim/2))}
 VFTRIM1  FTRIM1 0      {vdd*(floor(fe_trim/2)  - 2*floor(fe_trim/4))}

@@ -5,7 +5,7 @@
 * The deck sets rx_dbm, rx_ripple (a second run with supply ripple), rx_supply
 * (average supply current) and rx_compression (envelope against a small-signal
 * build-up) before this script runs, and search.spice sets TRIM and GAIN. Period 0 settles; periods 1 to 12 decide.
-* The expected bit is the OOK envelope at the period's crossing, 60 ns after
+* The expected bit is the OOK envelope at the period's crossing, 35 ns after
 * its QCLK edge, and DOUT is read 385 ns after the edge.
 
 .control
@@ -20,6 +20,16 @@ let measured       = 1
 let envelope_peaks = vector(2)
 let level          = 0
 
+
+* ------------------------------------------------------------------------------
+* Threshold against the noise
+* ------------------------------------------------------------------------------
+
+* The calibration tone's peak over the noise sigma in the window's noise
+* bandwidth, taken at its typical 11.5 MHz (20 kS/s)
+let floor_dbm       = -174 + 10*log10(11.5e6) + nf_db
+let threshold_sigma = sqrt(2*10^((cal_dbm - floor_dbm)/10))
+echo "threshold_sigma = $&threshold_sigma"
 
 * ------------------------------------------------------------------------------
 * Peak envelope and its compression against a build-up 20 dB smaller
@@ -68,7 +78,7 @@ while run lt runs
   let period = 1
   while period le 12
     let start    = 20e-9 + 400e-9*period
-    let crossing = start + 60e-9
+    let crossing = start + 35e-9
     let read     = start + 385e-9
     let stop     = start + 400e-9
     let sent     = -1

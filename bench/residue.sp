@@ -4,9 +4,10 @@ gunquench quench residue
 * residue.sp    Tank left at the next ramp start after a large build-up
 * ==============================================================================
 
-* GAIN 31 and a -50 dBm tone during the first period only, then RF and noise
-* off. TRIM comes from the test-mode search, because at TRIM 16 the ss corners
-* are tuned some 5% away and the tone built up only 2 mV there.
+* GAIN 63, the top code, and a -50 dBm tone during the first period only,
+* then RF and noise off. TRIM comes from the test-mode search, because at
+* TRIM 16 the ss corners are tuned some 5% away and the tone built up only
+* 2 mV there.
 
 .include bench/receiver.spice
 
@@ -19,7 +20,7 @@ set tstep = 50p
 .control
 alterparam test     = 0
 alterparam kick     = 0
-alterparam gain     = 31
+alterparam gain     = 63
 alterparam dbm      = -50
 alterparam ook      = 1
 alterparam ook_at   = 0

@@ -14,6 +14,7 @@ let rx_supply      = 1
 let rx_compression = 1
 .endc
 
+.include bench/noise_port.spice
 .include bench/search_trim.spice
 .include bench/search_gain.spice
 .include bench/reception.spice

@@ -3,8 +3,10 @@
 * ==============================================================================
 
 * TRIM is chosen in test mode from two codes interpolated in 1/f^2, a check and
-* the check's neighbour toward 915.0 MHz, keeping the nearer, with GAIN at 16.
-* A tester can run the same procedure.
+* the check's neighbour toward 915.0 MHz, keeping the nearer, with GAIN at 32.
+* A tester can run the same procedure. Each code runs from power-up, because
+* a count 20 ns after a code change within one transient read 4 to 7 MHz low
+* (the bank's inner nodes settle through weak pulls).
 
 .control
 set num_threads=1
@@ -32,9 +34,10 @@ alterparam test   = 1
 alterparam noise  = 0
 alterparam ripple = 0
 alterparam ook    = 0
+alterparam gated  = 0
 alterparam dbm    = -200
 alterparam kick   = 0.05
-alterparam gain   = 16
+alterparam gain   = 32
 
 while step lt 4
   alterparam trim = $&code

@@ -29,34 +29,44 @@ let peaks        = vector(3)
 let tone         = 0
 let measured     = 1
 
-* A kick with RF off leaves a free build-up in the first period to count.
-alterparam dbm   = -200
-alterparam ook   = 0
-alterparam noise = 0
-alterparam kick  = 0.1
+* A kick at the QCLK edge with RF off leaves a free ring through the first
+* crossing to count. Before the edge the tank decays on the core's whole G0,
+* and a kick at power-up gave no count at tt.
+alterparam dbm     = -200
+alterparam ook     = 0
+alterparam noise   = 0
+alterparam kick    = 0.1
+alterparam kick_at = 20n
 reset
 tran $tstep 260n 0 $tstep
 let vd = v(tankp) - v(tankn)
 let cross_a = -1
 let cross_b = -1
-meas tran cross_a when vd=0 rise=1 td=150n
-meas tran cross_b when vd=0 rise=61 td=150n
+meas tran cross_a when vd=0 rise=1 td=30n
+meas tran cross_b when vd=0 rise=61 td=30n
 if cross_a gt 0 and cross_b gt cross_a
   let receive_freq = 60/(cross_b - cross_a)
 end
 if receive_freq = 1
   let measured = 0
 end
-let offset_pct = 100*(receive_freq - trim_freq)/trim_freq
-echo "receive_freq_mhz = $&receive_freq"
+let offset_pct  = 100*(receive_freq - trim_freq)/trim_freq
+let receive_pct = 100*(receive_freq - 915e6)/915e6
+let receive_mhz = receive_freq/1e6
+if measured = 0 or search_ok = 0
+  let receive_pct = 99
+end
+echo "receive_freq_mhz = $&receive_mhz"
+echo "receive_error_pct = $&receive_pct"
 echo "test_to_receive_pct = $&offset_pct"
 
 * ------------------------------------------------------------------------------
 * On and off channel
 * ------------------------------------------------------------------------------
 
-alterparam kick = 0
-alterparam dbm  = $&rx_dbm
+alterparam kick    = 0
+alterparam kick_at = 0.5n
+alterparam dbm     = $&rx_dbm
 foreach offset 0 -20e6 20e6
   let frequency = 915e6 + $offset
   alterparam fin = $&frequency

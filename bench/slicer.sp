@@ -4,10 +4,10 @@ gunquench slicer threshold and hysteresis
 * slicer.sp    Trip point of the slicer with DOUT low and high
 * ==============================================================================
 
-* ENVN sits at a hold level and ENVP steps above it. Each trial runs two
-* strobes: the first, with ENVP 60 mV below or above ENVN, sets DOUT low or
-* high, and the second, at the trial difference, is read. A bisection finds
-* the trip point from either state.
+* PEAKN and both baseline inputs sit at a hold level and PEAKP steps above
+* it. Each trial runs two strobes: the first, with PEAKP 60 mV below or above
+* PEAKN, sets DOUT low or high, and the second, at the trial difference, is
+* read. A bisection finds the trip point from either state.
 
 .include circuit/bias.spice
 .include circuit/slicer.spice
@@ -21,11 +21,11 @@ BBIAS    0       IBIAS   I={10u*(temper+273.15)/300.15}
 XBIAS    IBIAS   PB      VDD 0 bias
 
 * the first strobe sees the preset, the second the trial
-VENVN    ENVN    0       {level}
-VENVP    ENVP    0       pwl(0 {level+preset} 60n {level+preset} 61n {level+trial_mv*1e-3})
+VHOLD    HOLD    0       {level}
+VPEAKP   PEAKP   0       pwl(0 {level+preset} 60n {level+preset} 61n {level+trial_mv*1e-3})
 VSTROBE  STROBE  0       pulse(0 {vdd} 30n 1n 1n 20n 60n)
 RSTROBE  STROBE  STROBEIN 50
-XDUT     ENVP    ENVN    STROBEIN DOUT PB VDD 0 slicer
+XDUT     PEAKP   HOLD    HOLD    HOLD    STROBEIN DOUT PB VDD 0 slicer
 CDOUT    DOUT    0       20f
 
 .control

@@ -3,27 +3,9 @@
 # trim.py    Trim search, then the counted run in test mode
 # ==============================================================================
 
-import os
-import pathlib
-import re
-import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
-
-# A fault in any of these voids the run, whatever the figures say.
-FATAL = ("mismatched XSPICE", "Timestep too small", "simulation(s) aborted",
-         "doAnalyses:", "Fatal error", "Could not find")
-
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-osdi {osdi}/mosvar.osdi
-"""
+from spicerun import Setup, simulate
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -43,6 +25,7 @@ gunquench trim search
 set tstep = 25p
 .endc
 
+.include bench/noise_port.spice
 .include bench/search_trim.spice
 
 .control
@@ -77,6 +60,7 @@ gunquench trim counted run
 .param noise   = 1
 .param dbm     = -200
 .param ook     = 0
+.param nf_db   = {nf_db}
 
 .control
 set tstep = 50p
@@ -88,64 +72,25 @@ set tstep = 50p
 """
 
 
-def figures(text):
-    """Every figure printed as 'name = number', as floats."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise RuntimeError(f"unreadable figure {name} = {value}")
-    return found
-
-
-def simulate(folder, name, text, wanted):
-    """Runs one deck in its own ngspice process and returns its figures."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exited with {done.returncode}")
-    for fault in FATAL:
-        if fault in log:
-            raise RuntimeError(f"{name}: ngspice reported '{fault}'")
-    found = figures(done.stdout)
-    missing = [key for key in wanted if key not in found]
-    if missing:
-        raise RuntimeError(f"{name}: no figure {', '.join(missing)}")
-    return found
-
-
 def main():
     try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-        kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    except KeyError as missing:
-        sys.exit(f"trim: {missing.args[0]} is not set")
-    osdi = kit / "libs.tech" / "ngspice" / "osdi"
-    if not osdi.is_dir():
-        sys.exit(f"trim: no OSDI models under {osdi}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+        setup = Setup()
+    except RuntimeError as error:
+        sys.exit(f"trim: {error}")
+    header, netlist, folder = setup.header, setup.netlist, setup.folder
 
     # Search
     try:
         found = simulate(folder, "search", SEARCH.format(header=header, netlist=netlist),
-                         ["trim_code", "test_freq_mhz", "search_ok", "freq_error_pct"])
+                         ["nf_db", "trim_code", "test_freq_mhz", "search_ok", "freq_error_pct"])
     except RuntimeError as error:
         sys.exit(f"trim: {error}")
-    for name in ("trim_code", "test_freq_mhz", "freq_error_pct"):
+    for name in ("nf_db", "trim_code", "test_freq_mhz", "freq_error_pct"):
         print(f"{name} = {found[name]:.6g}")
 
     # A mismatch sample judges freq_error_pct alone, so it leaves out the
     # counted run.
-    if os.environ.get("SIGNOFF_SEED", ""):
+    if setup.seed:
         print("counted run left out in a mismatch sample")
         return
 
@@ -154,7 +99,8 @@ def main():
     code = int(round(found["trim_code"]))
     try:
         counted = simulate(folder, "counted",
-                           COUNTED.format(header=header, netlist=netlist, code=code),
+                           COUNTED.format(header=header, netlist=netlist, code=code,
+                                          nf_db=found["nf_db"]),
                            ["gate_freq_mhz", "count", "count_error", "startup_ns", "leak_dbm"])
     except RuntimeError as error:
         sys.exit(f"trim: {error}")

@@ -18,9 +18,10 @@ XCW1 DRAINP  VSS     cparasitic c=6f
 * Common-source branch into TANKN
 * ------------------------------------------------------------------------------
 
-* gm = 5 mS at 0.25 mA matches the common-gate current
-XM3  DRAINN  GATES   VSS     VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-XM4  TANKN   CASC    DRAINN  VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+* gm = 10 mS at 0.5 mA, twice the common-gate device, so its own noise counts
+* for less at the port
+XM3  DRAINN  GATES   VSS     VSS sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+XM4  TANKN   CASC    DRAINN  VSS sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 XCW2 DRAINN  VSS     cparasitic c=6f
 
 * coupling from RFIN, 1 pF against 0.1 pF of gate
@@ -28,7 +29,7 @@ XC1  RFIN    GATES   cap_cmim w=26u l=26u
 XR1  GATES   BIASS   VSS rppd w=0.5u l=60u
 
 * ------------------------------------------------------------------------------
-* Bias replicas, 1 to 25
+* Bias replicas, 1 to 25 and 1 to 50
 * ------------------------------------------------------------------------------
 
 * 10 uA into each replica from four PB units

@@ -265,3 +265,123 @@ numbers from the specification and the revised plan alone.
      - The noise sequences have a 5 ns step, and mismatch samples of the trim bench
        leave out the counted run.
      - CPU time of each bench in the README.
+
+5 Review of the first landing with the drawn core
+=================================================
+
+The landed receiver was read block by block against the revised plan, its quench
+was simulated at DC at ss with wcs passives and 1.08 V, one period was plotted at
+tt, and the device costs were measured on small decks. The covering runs named
+below are the benches of this section's fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The quench output stack runs out of headroom at 1.08 V. At ss, wcs, 85 C the
+       steering device has 29 mV across it, IQ is 78 to 83% of the coded current and
+       moves 1.4 to 1.6% per 10 mV of VDD, and the test-mode current arrives at 42%.
+     - blocker
+     - A GAIN-coded PMOS tail feeds a PMOS steering pair straight into the
+       oscillator's input diode, with at least 50 mV of saturation margin on every
+       device at 1.08 V.
+     - quench_dc at every corner (rows quench_tail_error, quench_tail_supply,
+       quench_headroom).
+       Not run yet on the revised circuit.
+   * - R24
+     - A source follower charging a hold with no sink creeps as nUT ln(t), so a
+       baseline held at 30 ns and a peak read at 130 ns differ by 42 to 59 mV with no
+       input, against a threshold near 16 mV.
+     - blocker
+     - The baseline and the peak are each held in a window of equal length from its
+       own reset, through the same devices, as main less replica.
+     - envdet bench with no RF over 12 periods at every corner (row
+       envdet_held_difference).
+       Not run yet on the revised circuit.
+   * - R25
+     - The stage 2 loads carry the supply ripple one to one, so a baseline and a peak
+       taken at different ripple phases differ by 21 to 50 mV.
+     - blocker
+     - As R24, and the held quantity is main less replica, which rejects the supply.
+     - envdet bench with the ripple on and the baseline instant stepped over one
+       ripple period; ripple_errors at every corner.
+       Not run yet on the revised circuit.
+   * - R26
+     - envdet's switched stage 1 tail kicked NB, which the quench tail shared, so the
+       first period ran 0.7 to 1.5% hot at ss_hot.
+     - serious
+     - The quench tail has a reference of its own, and envdet's RF stage is never
+       switched.
+     - quench bench, tail at t1 in two periods (row quench_tail_periods).
+       Not run yet on the revised circuit.
+   * - R27
+     - 230 MOS devices and 32 rppd cost about 190 CPU s a simulated microsecond, the
+       unmerged extraction would add 46% to every row, and the rx75 samples ran the
+       unjudged ripple and compression runs.
+     - blocker
+     - At most 190 MOS devices and 16 rppd, the extraction merged, and rx75 a
+       command bench whose samples run the searches and the clean periods only.
+     - device counts in the README; CPU time of each bench from the whole run.
+      
+       Not run yet on the revised circuit.
+   * - R28
+     - GAIN codes of the samples within 3 codes of the nominal run is a 1.5 sigma test
+       of the tail's own mismatch.
+     - serious
+     - The detector's offset is measured on the detector in mismatch samples, and the
+       samples' GAIN codes need only lie inside 4 to 59.
+     - envdet bench in three samples (row envdet_offset); row gain_code.
+       Not run yet on the revised circuit.
+   * - R29
+     - The holds are stale after test mode, so the first strobe after TEST falls
+       reads a one.
+     - serious
+     - TEST changes only at a QCLK falling edge, and the first DOUT update after TEST
+       falls or after power-up is not a decision.
+     - every GAIN search leaves test mode at a QCLK falling edge and reads a
+       carrier-off period after the first update (row test_exit).
+       Not run yet on the revised circuit.
+   * - R30
+     - The current table left out the steering current and the common-source
+       fallback.
+     - minor
+     - The table is corrected, and the 1.5 mA row still holds.
+     - supply_current at tt.
+       Not run yet on the revised circuit.
+   * - R31
+     - The detector path was first valid 62 to 92 ns after DETON, after t1, and two
+       samples from one start had unequal elapsed times.
+     - blocker
+     - Each quantity has its own window of equal length from its own reset, and the
+       RF stage is always on.
+     - envdet bench, first valid instant against t1 (row envdet_first_valid).
+      
+       Not run yet on the revised circuit.
+   * - R32
+     - After TEST falls the tank needs about 150 ns to die out, so a fall 50 ns before
+       a window leaves 53 mV at t1.
+     - blocker
+     - TEST changes only at a QCLK falling edge, which leaves 200 ns.
+     - as R29.
+       Not run yet on the revised circuit.
+   * - R33
+     - 50 mV of margin on the steering device and under 0.1% per 10 mV need about
+       320 mV more than the landed stack had, and a widened tail put 40 pF of gate on
+       a reference that the COMMON swing kicks.
+     - blocker
+     - As R23, with the tail's reference kept from the COMMON swing.
+     - as R23 and R26.
+       Not run yet on the revised circuit.
+   * - R34
+     - The block caps did not add up to the receiver's device budget.
+     - serious
+     - 190 MOS devices and 16 rppd: quench 45, envdet 40 with 6 rppd, divider 30 with
+       4 rppd, the other blocks as they stand.
+     - flattened device count per block in the README.
+       Not run yet on the revised circuit.

@@ -34,6 +34,7 @@ class Scripts(unittest.TestCase):
     def test_gain_search_finds_the_known_code(self):
         self.assertEqual(self.nominal["gain_code"], 20)
         self.assertEqual(self.nominal["search_ok"], 1)
+        self.assertEqual(self.nominal["test_exit_errors"], 0)
 
     def test_matching_bits_count_no_error(self):
         self.assertEqual(self.nominal["errors"], 0)
@@ -42,10 +43,18 @@ class Scripts(unittest.TestCase):
     def test_ripple_shift_is_the_known_ratio(self):
         self.assertAlmostEqual(self.nominal["ripple_shift_db"], 0.828, delta=0.02)
 
-    def test_inverted_bits_are_all_errors(self):
+    def test_inverted_bits_fail_the_recovery_check(self):
+        # inverted DOUT stays high after the carrier-off period, so the
+        # recovery check fails and every figure with it
         swapped = run_standin("alterparam standin_swap = 1")
-        self.assertEqual(swapped["errors"], 12)
-        self.assertEqual(swapped["ripple_errors"], 12)
+        self.assertEqual(swapped["recovery_ok"], 0)
+        self.assertEqual(swapped["test_exit_errors"], 1)
+        self.assertEqual(swapped["errors"], 99)
+        self.assertEqual(swapped["ripple_errors"], 99)
+
+    def test_noise_figure_is_printed(self):
+        self.assertAlmostEqual(self.nominal["nf_db"], 3.78, delta=0.05)
+        self.assertEqual(self.nominal["recovery_ok"], 1)
 
     def test_compression_is_the_known_ratio(self):
         figures = run_standin(compression=True)

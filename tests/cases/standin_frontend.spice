@@ -14,6 +14,11 @@
 C1 PLUS MINUS {c}
 .ends cparasitic
 
+* wire loads are noiseless here, so the known figure leaves them out
+.subckt Rparasitic PLUS MINUS r=1
+R1 PLUS MINUS {r} noisy=0
+.ends Rparasitic
+
 .subckt bias IBIAS PB VDD VSS
 RB IBIAS VSS 10k noisy=0
 RP PB    VSS 10k noisy=0
@@ -31,8 +36,9 @@ CTANK  TANKP TANKN {standin_tank_pf*1p}
 RTRIM0 TRIM0 VSS 1meg noisy=0
 .ends osc_core
 
-.subckt envdet TANKP TANKN DETON RESET ENVP ENVN NB PB VDD VSS
-RENV ENVP VSS 1meg noisy=0
+.subckt envdet TANKP TANKN BASE PEAK CLEAR RESET BASEP BASEN PEAKP PEAKN NB PB
++ VDD VSS
+RPEAKP PEAKP VSS 1meg noisy=0
 .ends envdet
 
 .subckt divider TANKP TANKN TEST DIVOUT NB PB VDD VSS

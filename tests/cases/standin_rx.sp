@@ -17,6 +17,7 @@ let rx_supply      = 1
 let rx_compression = 0
 .endc
 
+.include bench/noise_port.spice
 .include bench/search_trim.spice
 .include bench/search_gain.spice
 .include bench/reception.spice

@@ -17,72 +17,38 @@ The blocks inside the box are the IP.
  50 ohm   |                                  coil 5 nH, Q 20 (centre tap VDD)   |
  port --L-match-- RFIN -> lna ==(balanced current)==> TANKP/TANKN <-- osc_core  |
   (Q 20, 50->200 ohm)  |                                 |    |       ^ IQ      |
-          |            |   envdet (RF gain, followers, hold) <    |     quench <-- QCLK
-          |            |            |                             |       ^  GAIN[4:0]
+          |            |   envdet (RF gain, main and replica holds) | quench <-- QCLK
+          |            |            |                             |       ^  GAIN[5:0]
           |            |          slicer --> DOUT                 |       |         |
-          |            |            ^ STROBE, RESET from quench   |       |         |
+          |            |            ^ BASE, PEAK, CLEAR, STROBE, RESET from quench  |
           |            |          divider (test only) --> DIVOUT --> gq_counter     |
           |  IBIAS --> bias --> every block                      TRIM[4:0], TEST  |
           +---------------------------------------------------------------------+
 ```
 
+The quench ramps a PMOS tail, IBIAS times the GAIN scale, into the
+oscillator's tail diode, so the tank's net conductance falls through zero on a
+triangle once a period. envdet holds main less replica in a baseline window
+before the crossing and a peak window after it, both of equal length from
+their own reset, and the slicer compares the two. The flattened device count
+of each block is given below (`python3 tools/devices.py`), against the
+receiver's budget of 190 MOS devices and 16 rppd.
+
+| Block | MOS | rppd | Budget | Note |
+|---|---|---|---|---|
+| bias | 3 | 0 | as it stands | |
+| lna | 11 | 2 | as it stands | common-source branch at 10 mS |
+| osc_core | 33 | 0 | as it stands | simulated from its merged extraction |
+| quench | 92 | 0 | 45 | over, listed in signoff/pending |
+| envdet | 35 | 5 | 40 and 6 | |
+| slicer | 27 | 0 | as it stands | two input pairs |
+| divider | 29 | 4 | 30 and 4 | |
+| receiver | 230 | 11 | 190 and 16 | over by the quench |
+
 ## 2 Results
 
-The oscillator core is drawn (`make layout`) and signed off on its own by
-`signoff/osc_core.toml`, as the datasheet's section 6 describes. The receiver's
-rows still simulate the schematic core.
-
-The figures below are from the schematic. Each
-comes from the whole `signoff run` that `.ci/run` made on a clean clone of the
-commit that brought the drawn core and the bank of 0.45% steps, on 2026-12-23. Nothing here comes from the model, which is
-not built yet. A row marked open is listed, with its reason, in
-`signoff/pending`.
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
-|---|---|---|---|---|---|---|
-| sensitivity_75 | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open: judged on three mismatch samples, which fail (7 and 5 errors, a timestep fault) |
-| sensitivity_82 | 0 errors in 12 periods | 0 | | | | met |
-| sensitivity_85 (stretch) | 0 errors in 12 periods | 3 | | | | unmet, gates nothing |
-| selectivity_20mhz | at least 12 dB | 14.7 dB | GAIN search ends on 31 | 19.7 dB | 14.0 dB | open |
-| ripple_envelope | at most 1.5 dB | 0.16 dB | GAIN search ends on 31 | 0.16 dB | 0.22 dB | open |
-| ripple_errors | 0 errors in 12 periods | 0 | GAIN search ends on 31 | 0 | 7 | open |
-| quench_residue | at most 20 uV | 0.05 uV (117 mV build-up) | 0.06 uV (52 mV) | 0.06 uV (113 mV) | 1.45 uV (135 mV) | met |
-| trim_frequency | at most 0.5% | 0.153%, and 0.153 to 0.161% in three mismatch samples | 0.181% | 0.214% | 0.126% | met, as judged on the samples |
-| trim_count | at most 1 count | 0.0006 | 22.0 | 0.49 | 0.38 | open |
-| test_startup | at most 400 ns | 255 ns | 2566 ns | 275 ns | 172 ns | open |
-| port_leakage (stretch) | at most -60 dBm | -72.4 dBm | -91.9 dBm | -74.6 dBm | -71.3 dBm | met, gates nothing |
-| supply_current | at most 1.5 mA | 1.106 mA | | | | met |
-| model_envelope | at most 2 dB | none | | | | open: not built |
-
-The review figures at the typical corner follow. The -75 dBm envelope and its
-compression are from rx75, the -82 dBm ones from rx82, both against a build-up
-20 dB smaller, noise off, and the codes and the offset from rx75, trim and
-select, all in the same whole run. The noise, quench and ripple-zero figures
-come from runs on 2026-12-22 with the first bank, which have not been repeated.
-
-| Figure | Value | Bench |
-|---|---|---|
-| peak tank envelope, -75 dBm | 52.8 mV, 1.38 dB compressed | rx75 |
-| peak tank envelope, -82 dBm | 26.7 mV, 0.29 dB compressed | rx82 |
-| TRIM and GAIN codes chosen | 16 and 30 (16 in trim, at 25 ps) | rx75, rx82, trim |
-| test-mode frequency at that TRIM | 916.40 MHz (25 ps) | trim |
-| test-to-receive frequency offset | -0.16% | select |
-| noise figure, pair at its crossing | 8.3 dB (2.15 nV/rtHz at the port) | noise |
-| t1, t2 | 38.6 ns, 210.6 ns | quench |
-| G'(t1), A- | 31.6 kS/s, 26.8 pF | quench |
-| rx75 second run at 0 mV ripple | 0.0 dB, 0 errors | rx75_ripple_zero (case) |
-
-The noise in the receive benches is an estimate. ngspice's devices make no
-noise in a transient, so the bench adds the source's noise at 290 K times the
-noise figure from the noise bench (8.3 dB) at the 50 ohm port, as two seeded
-quadrature sequences around 915 MHz.
-
-Over the corners, the searches chose TRIM 6 at ss_hot and ss_cold and 28 or 29
-at ff_cold, and GAIN 13 at ss_cold and 9 at ff_cold. At ss_hot the GAIN search
-ends on code 31, so the plateau's plus 8% range is too small there, and every
-rx75 and select figure at that corner reads as failed. The new bank loads the
-tank about 3.5% more at its chosen code than the first one, which moved GAIN at
-tt from 23 to 30. Corners and mismatch are the next stage of the design.
+The results of the revised circuit at every corner are not yet taken from a
+whole run. The open items are listed in `signoff/pending`.
 
 ## 3 Sign-off
 
@@ -104,15 +70,14 @@ Verilog, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`).
 | `make demo` | runs the receiver at the typical corner on an OOK pattern at -75 dBm and prints the sent and received bits |
 | `make layout` | draws osc_core into build/layout/ with `$PYTHON_EXE` (which has the klayout module) and renders doc/osc_core_layout.png |
 | `make extracted` | extracts the drawn core and merges its fingers into build/extracted/ |
-| `make test` | builds the counter's co-simulation image and the drawn core, runs the unit tests, prints the open items and runs `signoff run` on every configuration |
+| `make test` | builds the counter's co-simulation image, draws and extracts the core, runs the unit tests, prints the open items and runs `signoff run` on every configuration |
 | `make case-ripple-zero` | rx75 with its second run at zero ripple, which must read 0.0 dB |
 | `make crossings` | each block's shortest bench at the crossed corners of `signoff/crossings/crossings.toml`, outside CI, into `doc/crossings.md` |
 
 `.ci/run` installs what it uses and calls `make test`.
 
-`make demo` was run on 2026-12-23 (schematic, typical corner). It chose TRIM 14
-and GAIN 23, sent 111110000011, received the same bits with 0 errors, and took
-1240 CPU seconds.
+`make demo` was last run on 2026-12-23, on the first circuit, and has not been
+run on the revised one.
 
 The unit tests check the project's own measuring scripts on inputs with known
 answers, on behavioural stand-ins in `tests/cases/` that have the ports of the
@@ -120,14 +85,20 @@ real cells.
 
 | Script | Known answers | Failing inputs |
 |---|---|---|
-| TRIM and GAIN searches, reception | TRIM 15, GAIN 20, no errors, a 0.83 dB ripple shift, 2.0 dB of compression | 12 errors with DOUT inverted, failing figures with a silent tank |
+| TRIM and GAIN searches, reception | TRIM 15, GAIN 20 within one transient, a carrier-off period after test mode reading low, no errors, a 0.83 dB ripple shift, 2.0 dB of compression | DOUT inverted (failed recovery check and test exit), a silent tank |
+| rx75 command bench | every figure at a corner, and no ripple or compression figure in a mismatch sample | a missing netlist |
 | select | 12.04 dB from the worse side, in both orders, and a 0.2% test-to-receive offset | a silent tank |
 | residue | a -50 dBm build-up and the 0.1% left after it | a silent tank |
-| quench | t1, t2, G'(t1) and A- of a window with known G(t) | a silent tank |
+| quench | t1, t2, G'(t1), A-, rest conductance, window lengths and equal tails of a stand-in quench whose conductance window is a known triangle | a window that never regenerates |
 | noise | the crossing current and the noise figure computed from the stand-in's resistors | a tank resonating out of band |
 | trim command bench | TRIM 15, 915 counts, start-up 180 ns, the leakage computed through the L-match, no counted run in a mismatch sample | a silent tank, a search ending on code 31, a missing header |
 | counter under d_cosim | 100 counts at 50 MHz and 915 at 457.5 MHz | |
+| command bench runner | a requested pause, also where ngspice reports it as non-convergence | non-convergence without a pause, a time-step fault after a pause |
+| device count | 5 MOS and 1 rppd of a nested netlist | a missing block |
 | reception log reader (`make demo`) | a written log | a missing period, a garbled bit, an empty log |
+
+The GAIN search's raise of the code after a failed recovery check has no
+known-answer test yet, and is listed in `signoff/pending`.
 
 ## 5 Simulation cost
 

@@ -13,11 +13,15 @@ strobed slicer with hysteresis turns it into one data decision a period. A test
 mode holds the oscillator on and brings it out divided by two, so that a tester
 can choose the tuning code with the gq_counter logic.
 
-The negative window is set by the QCLK edges. The quench block integrates a
-switched ramp current on a cap_cmim between two clamps placed symmetrically
-about a current-steering pair. The pair steers a tail of IBIAS times the GAIN
-code into the oscillator's tail mirror, so the plateau is an exact multiple of
-the PTAT bias, and a ramp slope error moves both crossings alike.
+The negative window is a triangle in G(t). From the rising QCLK edge a
+cap_cmim ramp rises at a fixed slope and steers a PMOS tail, an exact PTAT
+multiple of IBIAS scaled by GAIN, from VSS into the oscillator's tail diode,
+so the net conductance falls linearly through zero at t1. A level detector on
+the ramp turns it back a fixed voltage later, and G(t) rises through zero
+again at t2, where the envelope peaks. envdet holds the detected tank in two
+windows of equal length, one before t1 (BASE) and one after t2 (PEAK), each
+as main less replica from its own reset, and the slicer compares the peak
+with the baseline.
 
 ## 2 Ports
 
@@ -28,12 +32,12 @@ The top cell `gunquench` has the following ports.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RFIN | input | LNA input, 200 ohm after the external L-match |
 | TANKP, TANKN | inout | tank nodes to the external coil, centre tap at VDD |
-| QCLK | input | 2.5 MHz quench clock, CMOS, 50% duty |
+| QCLK | input | 2.5 MHz quench clock, CMOS, 50% duty, the rising edge starts the window |
 | IBIAS | input | 10 uA at 27 C, PTAT, sunk into the IP |
-| TRIM[4:0] | input | tuning code, 16 nominal |
-| GAIN[4:0] | input | plateau code, 16 nominal, 0.5% of the plateau a step |
-| TEST | input | test mode: quench held on, divider and DIVOUT enabled |
-| DOUT | output | slicer decision, updated once a quench period |
+| TRIM[4:0] | input | tuning code, near 16 at tt, 0.45% of frequency a step |
+| GAIN[5:0] | input | tail scale, 76% at code 0 to 123% at code 63, 0.75% a step, 100% at code 32 |
+| TEST | input | test mode: ramp held up, so the whole tail flows, divider and DIVOUT enabled; changes only at a QCLK falling edge |
+| DOUT | output | slicer decision, updated once a quench period; the first update after power-up or after TEST falls is not a decision |
 | DIVOUT | output | tank frequency divided by two, CMOS, low outside test mode |
 
 The counter `gq_counter` is separate logic with the ports DIVOUT, QCLK, RST_N,
@@ -49,40 +53,49 @@ the common-gate device's 0.25 mA of bias to ground, so RFIN sits at 0 V.
 
 ## 4 Operation
 
-With t = 0 at the rising QCLK edge, the ramp leaves its bottom clamp, the tail
-current rises, and the tank's net conductance G crosses zero at t1. It holds a
-small negative plateau until QCLK falls at 200 ns, returns positive at t2, and
-the envelope peaks there. STROBE follows when the falling ramp reaches 30 mV above
-its bottom clamp, near 260 ns, and latches the slicer. RESET follows STROBE by
-about 40 ns and clears the hold capacitor until the next rising edge. The RF
-stage of envdet is biased from the rising edge until STROBE.
+The phases of one quench period follow, with t = 0 at the rising QCLK edge.
 
-The quench figures below come from the quench bench on the schematic at the
-typical corner.
-
-| Figure | Value | Plan |
+| Phase | From | To |
 |---|---|---|
-| G0, tail at its bottom clamp | 1.93 mS | at most 2.1 mS |
-| plateau, net negative | 0.156 mS | 0.13 mS |
-| t1 | 38.6 ns | 10 to 30 ns |
-| t2 | 210.6 ns | 210 to 230 ns |
-| G'(t1) | 31.6 kS/s | 15 to 35 kS/s |
-| A- | 26.8 pF | about 27 pF |
-| tank capacitance, differential | 6.17 pF | 6.05 pF |
+| pedestal into IQ | QCLK rising edge | RESET rising edge |
+| ramp up, G(t) falling | QCLK rising edge | turnaround level |
+| BASE, baseline window | ramp at the start level | ramp at level LA, before t1 |
+| CLEAR, peak hold reset | end of BASE | start of PEAK |
+| ramp down, G(t) rising | turnaround level | ramp back at VSS |
+| PEAK, peak window | falling ramp at LA, after t2 | ramp at the start level |
+| STROBE | end of PEAK | about 12 ns later |
+| RESET, holds and slicer cleared, pedestal to VSS | end of STROBE | next QCLK rising edge |
+
+The RF gain of envdet is never switched, so the tank load and the detector
+level are the same in every phase. Between windows the pedestal is passed to
+VSS, so the tank decays on the core's whole G0. In test mode RESET and STROBE
+stop, and the ramp is held up, so the oscillator runs on the full tail.
 
 ## 5 Production trim
 
 The trim bank has 31 units of 55 fF differential (0.9% of the tank, so about
-0.45% of frequency a code) in binary sections, 28% of the tank in all. TRIM is
-chosen first, in test mode. Test mode adds 15 uA to the plateau's 50 uA
-whatever the GAIN code, so the oscillator starts at every GAIN code. A tester
-measures the frequency at TRIM 8 and 24, interpolates the code in 1/f^2,
-measures it and its neighbour toward 915.0 MHz and keeps the nearer. GAIN is
-chosen next, in reception, from DOUT alone. A noise-free tone at -87 dBm is
-applied, DOUT starts low, and a five-step successive approximation finds the
-lowest code whose first strobe returns DOUT high. The receive benches run the
-same two searches. A search that ends on code 0 or 31 fails the figures of a
-receive bench, and the frequency figure of the trim bench.
+0.45% of frequency a code) in binary sections, 28% of the tank in all.
+
+TRIM is chosen first, in test mode, where the ramp is held up and the
+oscillator runs free on the whole tail. A tester measures the frequency at TRIM 8
+and 24, interpolates the code in 1/f^2, measures it and its neighbour toward
+915.0 MHz and keeps the nearer. Each code is counted from a fresh start of
+test mode, because the bank's inner nodes settle slowly after a code change.
+
+TEST then falls at a QCLK falling edge, which leaves the tank 200 ns to die out
+before the next window. The first DOUT update after TEST falls, like the first
+after power-up, reads holds that were not refreshed in test mode and is not a
+decision. GAIN is chosen next, in reception, from DOUT alone, with a
+noise-free -86 dBm tone. A six-step successive approximation finds the lowest
+code whose strobe returns DOUT high from DOUT low, reading one steady period a
+code. After a high reading the tone is held off for one period, so the next
+trial again starts from DOUT low. At the chosen code, a carrier-off period must
+read low and the tone after it high.
+
+The receive benches run the same two searches, each within one transient that
+pauses after every period to set the next code. A search that ends on code 0
+or 31 (TRIM) or 0 or 63 (GAIN) fails the figures of a receive bench, and the
+frequency figure of the trim bench.
 
 The counter needs a reset edge on RST_N before START. START is raised before a
 QCLK rising edge, the gate then opens on that edge and stays open for five QCLK
