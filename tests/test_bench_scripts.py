@@ -52,6 +52,21 @@ class Scripts(unittest.TestCase):
         self.assertEqual(swapped["errors"], 99)
         self.assertEqual(swapped["ripple_errors"], 99)
 
+    def test_failed_recovery_raises_the_code(self):
+        # the trials end on 20 before 5 us, and from then on the tone needs
+        # code 21, so the recovery check at 20 fails and 21 passes
+        raised = run_standin("alterparam standin_late = 5u")
+        self.assertEqual(raised["gain_code"], 21)
+        self.assertEqual(raised["gain_raised"], 1)
+        self.assertEqual(raised["recovery_ok"], 1)
+
+    def test_recovery_fails_after_two_raises(self):
+        raised = run_standin("alterparam standin_late = 5u\nalterparam standin_rise = 3")
+        self.assertEqual(raised["gain_code"], 22)
+        self.assertEqual(raised["gain_raised"], 2)
+        self.assertEqual(raised["recovery_ok"], 0)
+        self.assertEqual(raised["errors"], 99)
+
     def test_noise_figure_is_printed(self):
         self.assertAlmostEqual(self.nominal["nf_db"], 3.78, delta=0.05)
         self.assertEqual(self.nominal["recovery_ok"], 1)

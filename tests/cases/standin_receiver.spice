@@ -8,7 +8,9 @@
 *          test mode, so the TRIM search must return 15, and 0.2% higher in
 *          reception
 *   GAIN   DOUT in a search is high from GAIN 20 while the gated tone is on,
-*          so the search returns 20
+*          so the search returns 20; from standin_late on, the code must be
+*          standin_rise higher, so the recovery check at the chosen code
+*          fails and the search raises the code
 *   OOK    DOUT repeats the OOK envelope 325 ns late, so no bit is in error,
 *          and the tank falls to 0.1% while the carrier is off
 *   ripple the supply ripple raises the tank by 10%, a shift of 0.83 dB
@@ -41,6 +43,8 @@
 .param standin_high   = 0.1
 .param standin_window = 0
 .param standin_base   = 960e6
+.param standin_late   = 1
+.param standin_rise   = 1
 
 .subckt gunquench RFIN TANKP TANKN QCLK IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN5 TEST DOUT DIVOUT VDD VSS
@@ -75,7 +79,7 @@ TLINE  LINEIN   VSS LINEOUT VSS z0=50 td=325n
 RLOAD  LINEOUT  VSS 50
 
 BDOUT  DOUT     VSS V=v(VDD)*abs(standin_swap - 2*v(LINEOUT))
-+                     *(ook > 0.5 ? 1 : (v(GAINCODE) > 19.5 ? 1 : 0))
++                     *(ook > 0.5 ? 1 : (v(GAINCODE) > 19.5 + (time > standin_late ? standin_rise : 0) ? 1 : 0))
 RTANK  SERIES   TANKN r={extra_ua > 0 ? 1e9 : 1e-3} noisy=0
 
 * the small-signal tank of the noise analysis

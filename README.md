@@ -85,7 +85,7 @@ real cells.
 
 | Script | Known answers | Failing inputs |
 |---|---|---|
-| TRIM and GAIN searches, reception | TRIM 15, GAIN 20 within one transient, a carrier-off period after test mode reading low, no errors, a 0.83 dB ripple shift, 2.0 dB of compression | DOUT inverted (failed recovery check and test exit), a silent tank |
+| TRIM and GAIN searches, reception | TRIM 15, GAIN 20 within one transient, a carrier-off period after test mode reading low, GAIN raised to 21 after a failed recovery check, no errors, a 0.83 dB ripple shift, 2.0 dB of compression | DOUT inverted (failed recovery check and test exit), a recovery check failing after two raises, a silent tank |
 | rx75 command bench | every figure at a corner, and no ripple or compression figure in a mismatch sample | a missing netlist |
 | select | 12.04 dB from the worse side, in both orders, and a 0.2% test-to-receive offset | a silent tank |
 | residue | a -50 dBm build-up and the 0.1% left after it | a silent tank |
@@ -96,9 +96,6 @@ real cells.
 | command bench runner | a requested pause, also where ngspice reports it as non-convergence | non-convergence without a pause, a time-step fault after a pause |
 | device count | 5 MOS and 1 rppd of a nested netlist | a missing block |
 | reception log reader (`make demo`) | a written log | a missing period, a garbled bit, an empty log |
-
-The GAIN search's raise of the code after a failed recovery check has no
-known-answer test yet, and is listed in `signoff/pending`.
 
 ## 5 Simulation cost
 
