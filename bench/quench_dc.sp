@@ -181,10 +181,10 @@ while step lt 12
         let m16 = 1e3*(abs(@n.xdut.xm16.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm16.nsg13_lv_pmos[vdss]))
         let m17 = 1e3*(abs(@n.xdut.xm17.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm17.nsg13_lv_pmos[vdss]))
         * The core is its merged extraction, in which the input diode XM4 and
-        * its cascode XM3 are X80 and X117 (build/extracted/osc_core.merged.spice).
+        * its cascode XM3 are X79 and X117 (build/extracted/osc_core.merged.spice).
         * A redrawn core that renumbers them stops this deck with an error.
         let m3  = 1e3*(abs(@n.xosc.x117.nsg13_lv_nmos[vds]) - abs(@n.xosc.x117.nsg13_lv_nmos[vdss]))
-        let m4  = 1e3*(abs(@n.xosc.x80.nsg13_lv_nmos[vds]) - abs(@n.xosc.x80.nsg13_lv_nmos[vdss]))
+        let m4  = 1e3*(abs(@n.xosc.x79.nsg13_lv_nmos[vds]) - abs(@n.xosc.x79.nsg13_lv_nmos[vdss]))
         echo "margin gain $&code test $&mode pedestal_xm15 $&m15 tail_xm16 $&m16 steer_xm17 $&m17 core_xm3 $&m3 core_xm4 $&m4"
         let least = m15
         if m16 lt least

@@ -18,30 +18,35 @@ XCW1 TAIL  VSS   cparasitic c=8f
 * Tail mirror, 1 to 9, cascoded
 * ------------------------------------------------------------------------------
 
-* input side, 50 uA at the plateau of GAIN 16
+* input side, 17 to 131 uA from the pedestal to the top of test mode
 XM3  IQ    CASC  MID1 VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XM4  MID1  IQ    VSS  VSS sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* output side, 450 uA
+* output side, nine times the input
 XM5  TAIL  CASC  MID2 VSS sg13_lv_nmos w=90u l=0.5u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u
 XM6  MID2  IQ    VSS  VSS sg13_lv_nmos w=90u l=1u   ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u
 XCW2 IQ    VSS   cparasitic c=5f
 XCW3 MID2  VSS   cparasitic c=5f
 
-* cascode gate, 2.5 uA into a long diode
-XM7  CASC  PB    VDD  VDD sg13_lv_pmos w=2u  l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8  CASC  CASC  VSS  VSS sg13_lv_nmos w=1u  l=6u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Cascode gate, 10 uA into a PMOS diode in its own well tied to CASC. It
+* gives 0.69 V at -20 C and 0.75 V at 85 C, which XM3 and XM4 need. An NMOS
+* diode at that level rises about 110 mV over the same span. No fixed CASC
+* holds both with 50 mV over the 5.5 to 1 range of IQ at 85 C.
+XM7  CASC  PB    VDD  VDD  sg13_lv_pmos w=8u   l=2u   ng=4  as=2.12p  ad=1.52p  ps=14.12u  pd=9.52u
+XM8  VSS   VSS   CASC CASC sg13_lv_pmos w=2.2u l=1u   ng=1  as=0.748p ad=0.748p ps=5.08u   pd=5.08u
 XC1  CASC  VSS   cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance
 * ------------------------------------------------------------------------------
 
-* four quarters for a common-centroid array, sized so tt tunes near code 14
-XC2  TANKP TANKN cap_cmim w=28.45u l=28.45u
-XC3  TANKP TANKN cap_cmim w=28.45u l=28.45u
-XC4  TANKN TANKP cap_cmim w=28.45u l=28.45u
-XC5  TANKN TANKP cap_cmim w=28.45u l=28.45u
+* Four quarters for a common-centroid array, sized on the extracted core so
+* the search lands on code 3 at ss and 26 at ff_cold. Half an LSB less
+* would lift the ff_cold ring at TRIM 31 above 905 MHz.
+XC2  TANKP TANKN cap_cmim w=28.27u l=28.27u
+XC3  TANKP TANKN cap_cmim w=28.27u l=28.27u
+XC4  TANKN TANKP cap_cmim w=28.27u l=28.27u
+XC5  TANKN TANKP cap_cmim w=28.27u l=28.27u
 
 * ------------------------------------------------------------------------------
 * Trim bank, 31 units of 55 fF differential

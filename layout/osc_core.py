@@ -87,7 +87,7 @@ STRIPE   = 8.5
 # Fixed caps, left to right, with the net of each top plate
 FIXED_X   = [-18.5, 12.5, 43.5, 74.5]
 FIXED_TOP = ["P", "N", "N", "P"]
-FIXED_MIM = 28.45
+FIXED_MIM = 28.27
 FIXED_Y   = 165.0
 
 PAIR_AT   = (40.0, 200.5)
@@ -440,7 +440,7 @@ def draw_fixed(core):
     mim_top = FIXED_Y + FIXED_MIM
     width = FIXED_MIM + 2 * MARGIN
     for x0, top in zip(FIXED_X, FIXED_TOP):
-        core.place(core.pcell("cmim", w="28.45u", l="28.45u"), x0 + MARGIN, FIXED_Y)
+        core.place(core.pcell("cmim", w=f"{FIXED_MIM}u", l=f"{FIXED_MIM}u"), x0 + MARGIN, FIXED_Y)
         inner = MARGIN + 0.495
         # each strap stops 4 um short of the finger of the other tank node
         if top == "P":
@@ -457,7 +457,8 @@ def draw_fixed(core):
         core.vias("TopVia2", x0 + inner, plate[0], x0 + width - inner, plate[1])
 
         # Feed strip: two TopVia2 rows, with TopVia1 between their columns
-        core.rect("TopMetal1", x0 - 0.7, strip[0], x0 + width + 0.7, strip[1])
+        overhang = (FIXED_X[1] - FIXED_X[0] - width) / 2 + 0.05
+        core.rect("TopMetal1", x0 - overhang, strip[0], x0 + width + overhang, strip[1])
         count = core.vias("TopVia2", x0, strip[0], x0 + width, strip[1])
         columns = count // 2
         pitch = 1.96
@@ -633,15 +634,8 @@ def draw_mirror(core, tail_exit):
     core.vias("Via1", xm3_drain - 0.12, my + 5.25, xm3_drain + 0.28, my + 5.61)
     core.label("IQ", "Metal2", xm3_drain + 0.08, my + 6.15)
 
-    # XM8, the cascode gate diode
-    diode = core.mos("nmos", mx - 10.0, my + cascode + 2.0, 1.0, 6.0, 1)
-    core.gate_bar(diode[0] + 0.27, diode[1] - 0.11, my + cascode + 3.0, 1)
-    core.rect("Metal1", diode[1], my + cascode + 2.0, diode[1] + 0.16, my + cascode + 3.61)
-    core.rect("Metal1", diode[1] - 0.2, my + cascode + 3.25, diode[1] + 0.16, my + cascode + 3.61)
-    core.rect("Metal1", mx - 11.5, my + cascode + 2.0, diode[0] + 0.16, my + cascode + 3.0 - 0.25)
     casc_bar = my + cascode + finger + 0.25
-    core.rect("Metal2", mx - 4.6, my + cascode + 3.25, mx - 3.8, casc_bar + 4.8)
-    core.vias("Via1", mx - 4.6, my + cascode + 3.25, mx - 3.8, my + cascode + 3.61)
+    core.rect("Metal2", mx - 4.6, casc_bar, mx - 3.8, casc_bar + 4.8)
     core.rect("Metal1", mx - 4.6, casc_bar, mx + 4.5, casc_bar + 0.36)
     core.vias("Via1", mx - 4.6, casc_bar, mx - 3.8, casc_bar + 0.36)
 
@@ -716,16 +710,38 @@ def draw_bias(core, taps, casc_exit):
     # Cascode bias: XM7 from PB, XC1 to VSS
     cx, cy = bx - 13.0, CASCODE_Y - 5.0
     y7 = CASCODE_Y
-    pmos = core.mos("pmos", bx, y7, 2.0, 2.0, 1)
-    core.gate_bar(pmos[0] + 0.27, pmos[1] - 0.11, y7 + 2.0, 1)
+    pmos = core.mos("pmos", bx, y7, 2.0, 2.0, 4)
+    core.gate_bar(pmos[0] + 0.27, pmos[-1] - 0.11, y7 + 2.0, 1)
     core.label("PB", "Metal1", bx + 1.34, y7 + 2.43)
-    core.rect("Metal1", pmos[0], y7 - 1.2, pmos[0] + 0.16, y7 + 2.0)
-    core.ntap(bx - 1.0, y7 - 1.8, bx + 3.0, y7 - 1.2)
+    for x in pmos[0::2]:
+        core.rect("Metal1", x, y7 - 1.2, x + 0.16, y7 + 2.0)
+    core.ntap(bx - 1.0, y7 - 1.8, pmos[-1] + 1.0, y7 - 1.2)
     core.rect("Metal2", bx - 1.0, top - 3.6, bx - 0.6, y7 - 1.2)
     core.vias("Via1", bx - 1.0, y7 - 1.8, bx - 0.6, y7 - 1.2)
     core.label("VDD", "Metal1", bx + 1.0, y7 - 1.5)
-    core.rect("NWell", bx - 1.3, y7 - 2.1, bx + 3.3, y7 + 2.31)
-    core.strip_vias(pmos[1], y7 + 0.05, y7 + 1.95)
+    core.rect("NWell", bx - 1.3, y7 - 2.1, pmos[-1] + 1.3, y7 + 2.31)
+    for x in pmos[1::2]:
+        core.strip_vias(x, y7 + 0.05, y7 + 1.95)
+    core.rect("Metal2", pmos[3] - 0.065, y7 + 0.05, pmos[3] + 0.225, y7 + 1.95)
+
+    # XM8, the CASC diode, in a well of its own tied to CASC
+    x8 = pmos[-1] + 4.5
+    diode = core.mos("pmos", x8, y7, 2.2, 1.0, 1)
+    core.gate_bar(diode[0] + 0.27, diode[1] - 0.11, y7 + 2.2, 1)
+    core.rect("Metal1", diode[1], y7, diode[1] + 0.16, y7 + 2.81)
+    core.rect("Metal1", diode[0], y7 - 1.2, diode[0] + 0.16, y7 + 2.2)
+    core.ntap(x8 - 0.6, y7 - 1.8, diode[1] + 0.76, y7 - 1.2)
+    core.rect("NWell", x8 - 0.9, y7 - 2.1, diode[1] + 1.06, y7 + 2.51)
+    core.strip_vias(diode[0], y7 + 0.05, y7 + 2.15)
+    core.rect("Metal2", pmos[1] - 0.065, y7 + 0.05, diode[0] + 0.225, y7 + 0.6)
+    core.rect("Metal2", diode[0] - 0.065, y7 + 0.05, diode[0] + 0.225, y7 + 2.15)
+
+    # its gate and drain down to the VSS rail
+    drop = diode[1] + 1.5
+    core.rect("Metal1", diode[1] - 0.2, y7 + 2.45, drop + 0.5, y7 + 2.81)
+    core.rect("Metal2", drop, CASCODE_Y - 10.05, drop + 0.5, y7 + 2.81)
+    core.vias("Via1", drop, y7 + 2.45, drop + 0.5, y7 + 2.81)
+    core.vias("Via2", drop, CASCODE_Y - 10.05, drop + 0.5, CASCODE_Y - 9.65)
     core.rect("Metal2", pmos[1] - 0.065, y7 + 0.05, pmos[1] + 0.225, casc_exit[3])
     core.rect("Metal3", cx + 4.45, casc_exit[1], casc_exit[2], casc_exit[3])
     core.vias("Via2", pmos[1] - 0.065, casc_exit[1], pmos[1] + 0.225, casc_exit[3])

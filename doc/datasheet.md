@@ -120,22 +120,52 @@ its coil (bench core_tuning, 90 uA into IQ, 0.1 pF a side) is checked at every
 corner on the extracted netlist. One planted layout fault (the TRIM3 and TRIM4
 labels swapped) is caught by LVS. The table gives the ring frequency at TRIM 0
 and TRIM 31 at a 10 ps step, from the schematic and from the extracted layout
-(signoff sim and signoff run of that configuration, 2026-12-23).
+(signoff sim and signoff run of that configuration).
 
 | Corner | Schematic, MHz | Extracted, MHz |
 |---|---|---|
-| tt | 992.1 to 863.9 | 968.1 to 855.0 |
-| ss_hot | 947.6 to 824.4 | 926.2 to 816.5 |
-| ss_cold | 948.1 to 824.8 | 926.8 to 817.0 |
-| ff_cold | 1043.2 to 909.3 | 1015.9 to 899.1 |
+| tt | 999.6 to 867.9 | 973.7 to 858.8 |
+| ss_hot | 954.8 to 828.2 | 931.7 to 820.2 |
+| ss_cold | 955.3 to 828.7 | 932.4 to 820.8 |
+| ff_cold | 1051.0 to 913.5 | 1021.8 to 903.2 |
 
 The extraction adds 1.07 pF of wiring capacitance in all, of which 51 fF lies
 across the tank and 110 to 130 fF from each tank node to VSS, and about 8 to
-20 fF on each unit's inner nodes against 1 fF in the schematic. The receiver's
-rows still simulate the schematic core, because the fixed quarters must first
-be resized for this capacitance, which is an open item. Magic extracts each finger as
-a device (139 MOS), and `tools/merge_fingers.py` merges them back into the
-schematic's 33 for simulation, keeping every capacitor.
+20 fF on each unit's inner nodes against 1 fF in the schematic. The four fixed
+quarters are 28.27 um square, sized with this capacitance in place, and the
+receiver's rows simulate the extracted core. Magic extracts each finger as a
+device (142 MOS with the dummies), and `tools/merge_fingers.py` merges them back
+into the schematic's 33 for simulation, keeping every capacitor.
+
+The trim search on the extracted core chooses the codes below (trim bench,
+signoff sim without mismatch samples).
+
+| Corner | TRIM | freq_error_pct |
+|---|---|---|
+| tt | 13 | 0.13 |
+| ss_hot | 3 | 0.06 |
+| ss_cold | 3 | 0.04 |
+| ff_cold | 26 | 0.04 |
+
+The tail mirror copies IQ into the pair's tail at 1 to 9 through a cascode
+whose gate CASC is a PMOS diode in its own well, fed with 10 uA from PB. IQ
+spans 2 IBIAS (the pedestal at GAIN 0) to 11 IBIAS (test mode at GAIN 63),
+17 to 131 uA over temperature. The table gives the least saturation margin
+(Vds - Vdsat) of each mirror device over that span at each corner's supply,
+from operating points of the schematic core alone with IQ forced, and the
+highest IQ node voltage.
+
+| Corner | XM3, mV | XM4, mV | XM5, mV | XM6, mV | XM7, mV | XM8, mV | CASC, V | IQ node, V |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 15 | -33 | 199 | -33 | 196 | 456 | 0.69 | 0.54 |
+| ss_hot | -123 | -109 | 116 | -111 | 60 | 418 | 0.75 | 0.61 |
+| tt | -100 | -45 | 304 | -38 | 288 | 398 | 0.69 | 0.51 |
+| ff_cold | -81 | -14 | 491 | 0 | 509 | 366 | 0.62 | 0.44 |
+
+XM3 is least saturated at the pedestal and XM4 and XM6 at the top of test
+mode. A fixed CASC cannot hold both with 50 mV at 85 C, because the IQ node at
+the pedestal must then exceed both saturation voltages plus 100 mV plus the
+rise of VGS3 over the span, about 0.51 V, where XM4 gives 0.37 V.
 
 The series resistance of the drawn routing, estimated from its squares and vias
 with the kit's typical sheet and via values, is about 0.05 ohm a side from the
