@@ -6,6 +6,7 @@ envdet threshold, held difference, ripple, first valid instant and current
 
 .include circuit/bias.spice
 .include circuit/envdet.spice
+.include circuit/slicer.spice
 
 .param peak   = 0
 .param ripple = 0
@@ -46,26 +47,30 @@ RTANKN   SOURCEN  TANKN    100
 * ------------------------------------------------------------------------------
 
 * Periods start at 100 ns + k 400 ns. RESET is high at the operating point.
-* BASE and PEAK are the same pulse, 28 ns between the 50% points.
+* BASE and PEAK are the same pulse, 28 ns between the 50% points. STROBE
+* follows PEAK by 2 ns for 15 ns, as the quench makes it.
 VRESET   RESETIN  0        pulse({vdd} 0 {start} 1n 1n 149n {period})
 VBASE    BASEIN   0        pulse(0 {vdd} {start} 1n 1n {window} {period})
 VCLEAR   CLEARIN  0        pulse(0 {vdd} {start + 29n} 1n 1n 69n {period})
 VPEAK    PEAKIN   0        pulse(0 {vdd} {start + 100n} 1n 1n {window} {period})
+VSTROBE  STROBEIN 0        pulse(0 {vdd} {start + 130n} 1n 1n 14n {period})
 RRESET   RESETIN  RESET    100
 RBASE    BASEIN   BASE     100
 RCLEAR   CLEARIN  CLEAR    100
 RPEAK    PEAKIN   PEAK     100
+RSTROBE  STROBEIN STROBE   100
 
 * ------------------------------------------------------------------------------
-* Block and slicer gates
+* Block and slicer
 * ------------------------------------------------------------------------------
 
+* The slicer's own trip point at the corner sets the threshold, so it sits on
+* the holds and draws from VDD outside the meter.
 XDUT     TANKP TANKN BASE PEAK CLEAR RESET BASEP BASEN PEAKP PEAKN IBIAS PB
 +        VDDBLOCK 0 envdet
-CBASEP   BASEP    0        30f
-CBASEN   BASEN    0        30f
-CPEAKP   PEAKP    0        30f
-CPEAKN   PEAKN    0        30f
+XSLICER  PEAKP PEAKN BASEP BASEN STROBE DOUT PB VDD 0 slicer
+CDOUT    DOUT     0        20f
+.ic v(xslicer.heldb)={vdd} v(xslicer.held)=0
 
 * Held difference and baseline quantity as the slicer sums them
 BHELD    HELD     0        V=v(PEAKP) - v(PEAKN) - v(BASEP) + v(BASEN)
@@ -78,24 +83,88 @@ setplot const
 let periods   = 12
 let phases    = 2
 let limit     = 20e-3
+let measured  = 1
+let verdict   = -1
 let figure    = vector(12)*0
 let amplitude = vector(8)*0
 let held      = vector(8)*0
 
 * ------------------------------------------------------------------------------
+* Threshold
+* ------------------------------------------------------------------------------
+
+* One period with a build-up of a given crest. DOUT starts low and is read
+* after the strobe, and a bisection on the crest finds the slicer's trip.
+alterparam ripple = 0
+alterparam phase = 0
+let low  = 1e-3
+let high = 16e-3
+let step = 0
+while step lt 9
+  let crest_v = (low + high)/2
+  alterparam peak = $&crest_v
+  reset
+  save dout
+  tran 25p 250n 0 25p
+  let decision = -1
+  meas tran decision find v(dout) at=248n
+  let const.verdict = decision
+  setplot const
+  if verdict lt -0.5
+    let measured = 0
+  end
+  if verdict gt 0.5
+    let high = crest_v
+  else
+    let low = crest_v
+  end
+  let step = step + 1
+end
+let figure[3] = (low + high)/2
+if figure[3] lt 1.1e-3 or figure[3] gt 15.9e-3
+  let measured = 0
+end
+
+* Two crests 8% either side give the slope of the held difference, and its
+* value at the trip is the slicer threshold at the holds. Both are read just
+* after PEAK ends, ahead of the strobe kick.
+let amplitude[0] = 0.92*figure[3]
+let amplitude[1] = 1.08*figure[3]
+let trial = 0
+while trial lt 2
+  let crest_v = amplitude[trial]
+  alterparam peak = $&crest_v
+  reset
+  save held
+  tran 25p 235n 0 25p
+  linearize held
+  let const.held[trial] = v(held)[floor(229.5n/(time[1] - time[0]) + 0.5)]
+  setplot const
+  let trial = trial + 1
+end
+let figure[8] = (held[1] - held[0])/(amplitude[1] - amplitude[0])
+let figure[10] = (held[0] + held[1])/2
+if measured = 1 and figure[10] gt 1e-3
+  let limit = figure[10]
+end
+
+* ------------------------------------------------------------------------------
 * No RF, ripple off and on
 * ------------------------------------------------------------------------------
 
-* The held difference is read 140 ns into every period, after PEAK ends and
-* before RESET. A period is 7.6 ripple periods, so the windows step by 0.6 of
-* a ripple period from one period to the next and 12 periods visit 5 phases.
+* The held difference is read 129.5 ns into every period, after PEAK ends and
+* before the strobe. A period is 7.6 ripple periods, so the windows step by 0.6
+* of a ripple period from one period to the next and 12 periods visit 5 phases.
 * The second ripple run is delayed by a tenth of a ripple period, which makes
-* 10 phases 36 degrees apart.
+* 10 phases 36 degrees apart. The first period is skipped, because its strobe
+* is the first after power-up and makes no decision, and its phase comes back
+* in periods 5 and 10.
 let run = 0
 while run le phases
   if run = 0
     alterparam ripple = 0
     alterparam phase = 0
+    alterparam peak = 0
   else
     let delay = (run - 1)/19e6/10
     alterparam ripple = 1
@@ -112,9 +181,9 @@ while run le phases
   linearize held quiet basep basen peakp peakn vmeter#branch
   let step  = time[1] - time[0]
   let worst = 0
-  let k = 0
+  let k = 1
   while k lt const.periods
-    let sample = v(held)[floor((100n + k*400n + 140n)/step + 0.5)]
+    let sample = v(held)[floor((100n + k*400n + 129.5n)/step + 0.5)]
     if abs(sample) gt worst
       let worst = abs(sample)
     end
@@ -147,7 +216,7 @@ while run le phases
     end
     let const.figure[9] = (index - last)*step
 
-    let at     = floor((100n + 11*400n + 140n)/step + 0.5)
+    let at     = floor((100n + 11*400n + 129.5n)/step + 0.5)
     let levels = vector(4)
     let levels[0] = v(basep)[at]
     let levels[1] = v(basen)[at]
@@ -168,55 +237,11 @@ while run le phases
 end
 
 * ------------------------------------------------------------------------------
-* Threshold
-* ------------------------------------------------------------------------------
-
-* One period with a build-up of a given crest, read 140 ns into the period.
-* Trials 0 and 1 are 4 and 8 mV, trials 2 and 3 are secant steps on the
-* square root of the held difference, which is near linear in the crest, and
-* trials 4 and 5 bracket the estimate by 8% for the threshold and the slope.
-alterparam ripple = 0
-alterparam phase = 0
-let amplitude[0] = 4e-3
-let amplitude[1] = 8e-3
-let trial = 0
-while trial lt 6
-  let crest_v = amplitude[trial]
-  alterparam peak = $&crest_v
-  reset
-  save held
-  tran 25p 245n 0 25p
-  linearize held
-  let const.held[trial] = v(held)[floor(240n/(time[1] - time[0]) + 0.5)]
-  setplot const
-  if trial ge 1 and trial lt 4
-    let rooth = sqrt(abs(held[trial]))
-    let rootl = sqrt(abs(held[trial - 1]))
-    let next  = 2*amplitude[trial]
-    if rooth gt rootl
-      let next = amplitude[trial] + (sqrt(limit) - rooth)*(amplitude[trial] - amplitude[trial - 1])/(rooth - rootl)
-    end
-    let next = min(max(next, 1e-3), 40e-3)
-    if trial lt 3
-      let amplitude[trial + 1] = next
-    else
-      let amplitude[4] = 0.92*next
-      let amplitude[5] = 1.08*next
-    end
-  end
-  let trial = trial + 1
-end
-
-let rooth = sqrt(abs(held[5]))
-let rootl = sqrt(abs(held[4]))
-let figure[3] = amplitude[4] + (sqrt(limit) - rootl)*(amplitude[5] - amplitude[4])/(rooth - rootl)
-let figure[8] = (held[5] - held[4])/(amplitude[5] - amplitude[4])
-
-* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
 let threshold_tank_mv     = figure[3]*1e3
+let threshold_hold_mv     = limit*1e3
 let gain_mv_per_mv        = figure[8]
 let held_diff_mv          = figure[0]*1e3
 let held_diff_ripple_mv   = figure[1]*1e3
@@ -229,8 +254,14 @@ let supply_ma             = figure[5]*1e3
 let hold_min_v            = figure[6]
 let hold_max_v            = figure[7]
 let first_valid_hold_ns   = figure[9]*1e9
+if measured = 0
+  let threshold_tank_mv = 99
+  let held_diff_pct     = 99
+  let offset_tank_mv    = 99
+end
 
 echo "threshold_tank_mv = $&threshold_tank_mv"
+echo "threshold_hold_mv = $&threshold_hold_mv"
 echo "gain_mv_per_mv = $&gain_mv_per_mv"
 echo "held_diff_mv = $&held_diff_mv"
 echo "held_diff_ripple_mv = $&held_diff_ripple_mv"

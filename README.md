@@ -40,10 +40,10 @@ receiver's budget of 190 MOS devices and 16 rppd.
 | lna | 11 | 2 | as it stands | common-source branch at 10 mS |
 | osc_core | 33 | 0 | as it stands | simulated from its merged extraction |
 | quench | 92 | 0 | 45 | over, listed in signoff/pending |
-| envdet | 35 | 5 | 40 and 6 | |
+| envdet | 36 | 6 | 40 and 6 | |
 | slicer | 27 | 0 | as it stands | two input pairs |
 | divider | 29 | 4 | 30 and 4 | |
-| receiver | 230 | 11 | 190 and 16 | over by the quench |
+| receiver | 231 | 12 | 190 and 16 | over by the quench |
 
 ## 2 Results
 
