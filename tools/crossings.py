@@ -20,10 +20,12 @@ CORNERS = ["ff_hot_low", "ss_cold_high", "ss_bcs", "ff_wcs"]
 # again instead of simulated.
 BENCHES = {
     "slicer":  {"threshold_mv": (None, None), "hysteresis_pct": (0, 15)},
-    "envdet":  {"rf_gain_db": (None, None), "droop_pct": (None, None), "idd_on_ua": (None, None)},
+    "envdet":  {"threshold_tank_mv": (4, 6), "held_diff_pct": (None, 10), "first_valid_margin_ns": (0, None),
+                "rf_stage_ma": (None, 0.2)},
     "divider": {"cload_change_ff": (None, 10), "div_ratio": (1.99, 2.01), "startup_ns": (None, None)},
     "noise":   {"crossing_iq_ua": (None, None), "nf_db": (None, None)},
-    "quench":  {"t1_ns": (0, None), "t2_ns": (0, None), "g_slope_ks": (0, None), "area_pf": (0, None)},
+    "quench":  {"t1_ns": (0, None), "t2_ns": (0, None), "g_slope_ks": (15, 25), "area_pf": (0, None),
+                "base_len_ns": (0, None), "peak_len_ns": (0, None)},
 }
 
 
