@@ -70,7 +70,10 @@ XCL1 LEVEL   VDD     cap_cmim w=30u l=30u
 * start level, 6.8 uA in 0.5 um, about a seventh of the steered tail into IQ
 XM21 BOTTOM  BOTTOM  VDD     VDD  sg13_lv_pmos w=0.55u l=0.5u  ng=1  as=0.19p  ad=0.19p  ps=1.79u   pd=1.79u
 XM22 BOTTOM  NB      VSS     VSS  sg13_lv_nmos w=4u    l=2u    ng=4  as=1.06p  ad=0.76p  ps=8.12u   pd=5.52u
-XCL2 BOTTOM  VSS     cap_cmim w=10u l=10u
+
+* 1.35 pF, so the lift's edge through the follower's gate moves the start
+* level by tens of millivolts, not 0.3 V
+XCL2 BOTTOM  VSS     cap_cmim w=30u l=30u
 
 * Between windows the sink holds the ramp near VSS, so the ramp side takes the
 * whole steered tail. From the QCLK edge to the turnaround a follower lifts

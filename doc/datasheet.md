@@ -34,7 +34,7 @@ The top cell `gunquench` has the following ports.
 | TANKP, TANKN | inout | tank nodes to the external coil, centre tap at VDD |
 | QCLK | input | 2.5 MHz quench clock, CMOS, 50% duty, the rising edge starts the window |
 | IBIAS | input | 10 uA at 27 C, PTAT, sunk into the IP |
-| TRIM[4:0] | input | tuning code, near 16 at tt, 0.45% of frequency a step |
+| TRIM[4:0] | input | tuning code, near 13 at tt, 0.45% of frequency a step |
 | GAIN[5:0] | input | tail scale, 76% at code 0 to 123% at code 63, 0.75% a step, 100% at code 32 |
 | TEST | input | test mode: ramp held up, so the whole tail flows, divider and DIVOUT enabled; changes only at a QCLK falling edge |
 | DOUT | output | slicer decision, updated once a quench period; the first update after power-up or after TEST falls is not a decision |
