@@ -72,8 +72,10 @@ XM21 BOTTOM  BOTTOM  VDD     VDD  sg13_lv_pmos w=0.55u l=0.5u  ng=1  as=0.19p  a
 XM22 BOTTOM  NB      VSS     VSS  sg13_lv_nmos w=4u    l=2u    ng=4  as=1.06p  ad=0.76p  ps=8.12u   pd=5.52u
 
 * 1.35 pF, so the lift's edge through the follower's gate moves the start
-* level by tens of millivolts, not 0.3 V
-XCL2 BOTTOM  VSS     cap_cmim w=30u l=30u
+* level by tens of millivolts, not 0.3 V. It is taken to VDD, as the level
+* is, because to VSS it stalled the time step at the first QCLK edge in test
+* mode at ss_cold.
+XCL2 BOTTOM  VDD     cap_cmim w=30u l=30u
 
 * Between windows the sink holds the ramp near VSS, so the ramp side takes the
 * whole steered tail. From the QCLK edge to the turnaround a follower lifts

@@ -19,3 +19,9 @@ before), t1 56.7, 89.8, 70.8 and 34.0 ns, baseline windows of 12.8, 15.3,
 change of the tail at t1 between the first two periods of 0.025, 0.031, 0.083
 and 0.44% (0.40, 0.008, 0.45 and 1.25% before). ff_cold still ramps faster
 than the plan's 15 to 25 kS/s.
+
+The cap was first taken to VSS. In the whole run the trim search at ss_cold
+then stopped at the first QCLK edge in test mode on 'timestep too small' (at
+20 ns, code 8), and the search chose code 23. Taken to VDD, as the level
+itself is, the same search chose code 3 (search deck of the trim bench rerun
+by hand at ss_cold), and the quench bench's figures above were unchanged.
