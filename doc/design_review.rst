@@ -28,8 +28,8 @@ transistors so far, and one marked *not built yet* has its fix in the plan only.
      - The negative window runs from the rising to the falling QCLK edge, with the ramp
        clamps symmetric about the steering pair, so a slope error moves both crossings
        alike.
-     - quench bench prints t1, t2, G'(t1) and A- (typical corner). The corners are
-       *not run yet*.
+     - quench bench at every corner in the whole run of 2026-12-24 (schematic blocks, extracted core); the triangle of R10 replaced
+       this window.
    * - R2
      - A 100 mV build-up at -82 dBm compresses the pair by 5.6 dB, and the on-channel
        tone compresses in the selectivity run.
@@ -113,9 +113,10 @@ These cases came from a second reading of the plan and the specification.
        at 29 ohm of tank reactance adds r/29^2 of loss, comparable with the whole net
        plateau.
      - serious
-     - Not built yet. The drawn core's extracted netlist must carry the tank and bank
-       routing resistance from drawn squares and vias, and G0 and the GAIN range must
-       include it.
+     - Partly built. The tank routing to the pads is a 0.13 ohm wire load on each
+       tank node of the top cell. The core's own routing resistance, estimated from
+       its drawn squares and vias, is not yet simulated, because the extraction holds
+       capacitance only.
      - Listed in signoff/pending with the drawn core.
    * - C3
      - GAIN was chosen from the held envelope, a node that the tester cannot see.
@@ -158,14 +159,16 @@ cases below came from those runs and from the trim bench and its counter.
      - The window is a triangle in G(t): a linear ramp from a pedestal through the
        crossing, reversed by a comparator about 1.5 sigma after t1. GAIN[5:0] spans
        76% to 123% of the tail in 0.75% steps.
-     - *Not built yet*. The triangle quench and GAIN[5:0] are not in the signed-off
-       circuit.
+     - Built. In the whole run of 2026-12-24 (schematic blocks, extracted core) the GAIN search chose 37, 37, 19 and 37 at tt,
+       ss_hot, ss_cold and ff_cold and 41 to 43 in the tt samples (rx75).
    * - R11
      - The ramp reached its plateau 5 ns after t1 (C1), so the 20 MHz rejection was
        15.4 dB at tt and 12.9 dB at ff_cold.
      - serious
      - G(t) is linear within 10% of G'(t1) from t1 - sigma to t1 + sigma.
-     - *Not built yet*. select at every corner shows the present rejection.
+     - select in the whole run of 2026-12-24 (schematic blocks, extracted core): 18.6, 27.9, 28.3 and 15.4 dB at tt, ss_hot, ss_cold
+       and ff_cold. The linearity of G(t) is not printed, and G'(t1) is 39 kS/s at
+       ff_cold (quench bench), listed in signoff/pending.
    * - R12
      - The detector compared its peak hold with a replica's hold, and the replica's
        mismatch moved the tank amplitude at threshold from 6 to over 16 mV across three
@@ -173,35 +176,35 @@ cases below came from those runs and from the trim bench and its counter.
      - blocker
      - A baseline hold is sampled before t1 through the same path as the peak, and the
        slicer compares the two.
-     - *Not built yet*. rx75 mismatch samples show the present spread.
+     - Built. envdet bench in the whole run of 2026-12-24 (schematic blocks, extracted core): threshold 4.5 to 5.8 mV of tank,
+       offset 0.13 mV at 3 sigma at tt.
    * - R13
      - The threshold equalled about 14 mV of tank, so -75 dBm built up to 55 mV, 1.45 dB
        compressed at tt.
      - serious
      - envdet's gain puts the threshold at 4 to 6 mV of tank.
-     - rx75 prints compression_db at every corner. The fix is *not built yet*.
+     - Built. rx75 prints compression_db at every corner, 0.6 to 0.7 dB in the whole run of 2026-12-24 (schematic blocks, extracted core).
    * - R14
      - TRIM chose code 1 at the ss corners and 30 at ff_cold, and the drawn core's
        routing moves every code down by two or more.
      - blocker
      - The bank unit is 0.9% of C (0.45% of frequency) and 31 units are 28% of C, with
        the fixed part set so the chosen code lies between 3 and 28.
-     - Built in the schematic. The trim bench chose 16 at tt and 29 at ff_cold, and
-       the residue bench's search 6 at ss_hot and ss_cold (signoff sim, schematic).
-       The drawn core's extraction is not yet in the receiver's rows.
+     - Built. The trim bench chose 13, 3, 3 and 26 at tt, ss_hot, ss_cold and
+       ff_cold on the extracted core in the whole run of 2026-12-24 (schematic blocks, extracted core).
    * - R15
      - Capacitance-only extraction leaves out the tank routing (C2), about 0.15 ohm a
        side, some 20% of the coil's loss.
      - serious
      - The routing resistance is estimated from drawn squares and vias and carried as a
        wire load in the top cell.
-     - *Not built yet*, as the drawn core is not.
+     - Built as a 0.13 ohm wire load on each tank node in the top cell. The core's
+       own routing resistance is not simulated, listed in signoff/pending.
    * - R16
      - Every receive bench sized its port noise from the tt noise figure.
      - serious
      - Each receive bench runs .noise at its own corner first and prints nf_db.
-     - *Not built yet*. The receive benches still size their noise from the tt
-       figure of the noise bench (8.3 dB).
+     - Built. Each receive bench prints nf_db, 7.18 dB at tt in the whole run of 2026-12-24 (schematic blocks, extracted core).
    * - R17
      - The counter's Icarus image under d_cosim works only in the first analysis of an
        ngspice process, so a trim bench that searched first and counted last was voided,
@@ -219,7 +222,7 @@ cases below came from those runs and from the trim bench and its counter.
      - RESET holds the detector from power-up until the first window, and every receive
        bench checks at its chosen code that a -86 dBm tone after a carrier-off period
        sets DOUT.
-     - *Not built yet*.
+     - Built. Every receive bench in the whole run of 2026-12-24 (schematic blocks, extracted core) printed recovery_ok 1.
    * - R22
      - With a band between in_low and in_high on the bridges into the counter, each
        QCLK edge counted twice: 40 counts against 100 at 50 MHz, DONE at 1.62 us.
@@ -251,13 +254,16 @@ numbers from the specification and the revised plan alone.
      - Noise figure back within 7.3 dB, G'(t1) 20 kS/s, a -86 dBm search tone, 0.75%
        GAIN steps, the receive frequency within 0.15% of 915.0 MHz after trim, and
        hysteresis at most 15% of the threshold.
-     - *Not built yet*. rx75 at every corner and sample shows the present errors.
+     - Built. In the whole run of 2026-12-24 (schematic blocks, extracted core) rx75 made no error at any corner and one in tt
+       sample 3, listed in signoff/pending.
    * - R19
      - With a 0.4% LSB the cap_cmim corners alone spend 25.4 codes, and ff_cold lands
        one code from 31 before any wire load.
      - serious
      - The LSB is near 0.45% of frequency and the bank at least 28% of C.
-     - Built in the schematic with R14. Codes 3 to 28 are not yet met at ff_cold (29).
+     - Built with R14. The trim bench chose 13, 3, 3 and 26 at tt, ss_hot, ss_cold
+       and ff_cold on the extracted core in the whole run of 2026-12-24 (schematic blocks, extracted core); the receive benches' own
+       search chose 2 at ss, listed in signoff/pending.
    * - R20
      - A 25 ps noise step puts a breakpoint every 25 ps, and a 0.84 us deck took 42.6 s
        against 5.6 s with a 2 ns step.
@@ -293,7 +299,9 @@ below are the benches of this section's fixes.
        device at 1.08 V.
      - quench_dc at every corner (rows quench_tail_error, quench_tail_supply,
        quench_headroom).
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): missed,
+       tail_error 15.6 to 34.9%, 0.23 to 0.33% per 10 mV, margin -352 mV. Listed in
+       signoff/pending.
    * - R24
      - A source follower charging a hold with no sink creeps as nUT ln(t), so a
        baseline held at 30 ns and a peak read at 130 ns differ by 42 to 59 mV with no
@@ -303,7 +311,8 @@ below are the benches of this section's fixes.
        own reset, through the same devices, as main less replica.
      - envdet bench with no RF over 12 periods at every corner (row
        envdet_held_difference).
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): held
+       difference 2.7 to 9.9% of the threshold, met.
    * - R25
      - The stage 2 loads carry the supply ripple one to one, so a baseline and a peak
        taken at different ripple phases differ by 21 to 50 mV.
@@ -311,7 +320,8 @@ below are the benches of this section's fixes.
      - As R24, and the held quantity is main less replica, which rejects the supply.
      - envdet bench with the ripple on and the baseline instant stepped over one
        ripple period; ripple_errors at every corner.
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): met, and
+       ripple_errors 0 at every corner.
    * - R26
      - envdet's switched stage 1 tail kicked NB, which the quench tail shared, so the
        first period ran 0.7 to 1.5% hot at ss_hot.
@@ -319,7 +329,8 @@ below are the benches of this section's fixes.
      - The quench tail has a reference of its own, and envdet's RF stage is never
        switched.
      - quench bench, tail at t1 in two periods (row quench_tail_periods).
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): 0.44% at
+       ff_cold, met at the other corners. Listed in signoff/pending.
    * - R27
      - 230 MOS devices and 32 rppd cost about 190 CPU s a simulated microsecond, the
        unmerged extraction would add 46% to every row, and the rx75 samples ran the
@@ -328,8 +339,9 @@ below are the benches of this section's fixes.
      - At most 190 MOS devices and 16 rppd, the extraction merged, and rx75 a
        command bench whose samples run the searches and the clean periods only.
      - device counts in the README; CPU time of each bench from the whole run.
-      
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): the core
+       is merged to 33 devices, but the receiver has 231 MOS devices against 190.
+       Listed in signoff/pending.
    * - R28
      - GAIN codes of the samples within 3 codes of the nominal run is a 1.5 sigma test
        of the tail's own mismatch.
@@ -337,7 +349,8 @@ below are the benches of this section's fixes.
      - The detector's offset is measured on the detector in mismatch samples, and the
        samples' GAIN codes need only lie inside 4 to 59.
      - envdet bench in three samples (row envdet_offset); row gain_code.
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): offset
+       0.13 mV at 3 sigma at tt; GAIN codes 19 to 43.
    * - R29
      - The holds are stale after test mode, so the first strobe after TEST falls
        reads a one.
@@ -346,14 +359,16 @@ below are the benches of this section's fixes.
        falls or after power-up is not a decision.
      - every GAIN search leaves test mode at a QCLK falling edge and reads a
        carrier-off period after the first update (row test_exit).
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): test_exit
+       0 at every corner.
    * - R30
      - The current table left out the steering current and the common-source
        fallback.
      - minor
      - The table is corrected, and the 1.5 mA row still holds.
      - supply_current at tt.
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): 1.42 mA
+       at tt.
    * - R31
      - The detector path was first valid 62 to 92 ns after DETON, after t1, and two
        samples from one start had unequal elapsed times.
@@ -361,15 +376,16 @@ below are the benches of this section's fixes.
      - Each quantity has its own window of equal length from its own reset, and the
        RF stage is always on.
      - envdet bench, first valid instant against t1 (row envdet_first_valid).
-      
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): valid 35
+       ns before t1 at every corner.
    * - R32
      - After TEST falls the tank needs about 150 ns to die out, so a fall 50 ns before
        a window leaves 53 mV at t1.
      - blocker
      - TEST changes only at a QCLK falling edge, which leaves 200 ns.
      - as R29.
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): test_exit
+       0 at every corner.
    * - R33
      - 50 mV of margin on the steering device and under 0.1% per 10 mV need about
        320 mV more than the landed stack had, and a widened tail put 40 pF of gate on
@@ -377,11 +393,13 @@ below are the benches of this section's fixes.
      - blocker
      - As R23, with the tail's reference kept from the COMMON swing.
      - as R23 and R26.
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): missed,
+       as R23.
    * - R34
      - The block caps did not add up to the receiver's device budget.
      - serious
      - 190 MOS devices and 16 rppd: quench 45, envdet 40 with 6 rppd, divider 30 with
        4 rppd, the other blocks as they stand.
      - flattened device count per block in the README.
-       Not run yet on the revised circuit.
+       In the whole run of 2026-12-24 (schematic blocks, extracted core): quench 92
+       MOS devices against 45, receiver 231 against 190. Listed in signoff/pending.

@@ -47,8 +47,42 @@ receiver's budget of 190 MOS devices and 16 rppd.
 
 ## 2 Results
 
-The results of the revised circuit at every corner are not yet taken from a
-whole run. The open items are listed in `signoff/pending`.
+The figures below come from the whole `.ci/run` of 2026-12-24 on a clean clone,
+which ended SIGNOFF OPEN for gunquench and SIGNOFF PASS for osc_core. The
+blocks are simulated from their schematics and osc_core from its merged
+extraction. The worst value over the four corners (and over the three
+mismatch samples at tt, where the row has them) is given for each row.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| sensitivity_75 | 0 errors | 1 | tt sample 3 | open |
+| sensitivity_75_corners | 0 errors | 0 | every corner | met |
+| sensitivity_82 | 0 errors | 0 | tt | met |
+| sensitivity_85 (stretch) | 0 errors | 0 | tt | met |
+| selectivity_20mhz | at least 12 dB | 15.4 dB | ff_cold | met |
+| ripple_envelope | at most 1.5 dB | 0.49 dB | ss_cold | met |
+| ripple_errors | 0 errors | 0 | every corner | met |
+| quench_residue | at most 20 uV | 0.0013 uV | ss_hot | met |
+| trim_frequency | at most 0.5% | 0.133% | tt sample 3 | met |
+| trim_count | at most 1 count | 0.23 | ss_hot | met |
+| test_startup | at most 400 ns | 217 ns | ss_hot | met |
+| port_leakage (stretch) | at most -60 dBm | -56.7 dBm | ss_hot | missed |
+| supply_current | at most 1.5 mA | 1.42 mA | tt | met |
+| quench_tail_error | at most 2% | 34.9% | ss_cold | open |
+| quench_tail_supply | at most 0.1% per 10 mV | 0.33% | ss_cold | open |
+| quench_headroom | at least 50 mV | -352 mV | ss_hot | open |
+| quench_tail_periods | at most 0.1% | 0.44% | ff_cold | open |
+| envdet_held_difference | at most 10% | 9.9% | ss_cold | met |
+| envdet_first_valid | at least 0 ns | 35 ns | every corner | met |
+| envdet_threshold | 4 to 6 mV | 4.5 to 5.8 mV | ss_cold, ff_cold | met |
+| envdet_offset | at most 0.5 mV, 3 sigma | 0.13 mV | tt | met |
+| test_exit | 0 errors | 0 | every corner | met |
+| gain_code, gain_code_corners | 4 to 59 | 19 to 43 | ss_cold, tt sample 2 | met |
+| model_envelope, logic and flow rows | | | | not built |
+
+The GAIN search chose 37, 37, 19 and 37 at tt, ss_hot, ss_cold and ff_cold, and
+the trim bench chose TRIM 13, 3, 3 and 26. The open items and their reasons are
+listed in `signoff/pending`.
 
 ## 3 Sign-off
 
@@ -99,31 +133,31 @@ real cells.
 
 ## 5 Simulation cost
 
-The last `.ci/run` (the drawn core and the new bank) took 2290 s for the
-receiver's spec check and about 2 minutes for osc_core's own configuration, on
-8 cores with other simulations running beside it, and its run times were not
-taken. The run before it, on 2026-12-23, took 4555 s on 8 cores, with 8 ngspice runs of one thread each at a time. The report gives the
-spec check's time only, so the time of each run below is the span from its
-deck to the last line of its log in the run's folder, which is its CPU time to
-within the sharing of the cores. The searches are included.
+The whole `.ci/run` of 2026-12-24 took 41 minutes on 8 cores and 282 CPU
+minutes (user time of the run, the unit tests and osc_core's configuration
+included). The report gives the spec check's time only (2073 s), so the time
+of each run below is the span from its deck to the last line of its log in the
+run's folder. With one ngspice thread a run and at most eight runs at a time
+this is its CPU time, except where a run waited for a core (select at tt).
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| rx75 | tt, ss_hot, ss_cold, ff_cold, three samples | 2307 to 2777 s (2504 s at tt) |
-| rx82 | tt | 1589 s |
-| rx85 | tt | 1485 s |
-| select | four corners | 1269 to 1480 s (1412 s at tt) |
-| trim | four corners, search and counted run | 1040 to 1192 s (1158 s at tt) |
-| trim | three samples, search only | 340 to 351 s |
-| residue | four corners, trim search included | 351 to 453 s (435 s at tt) |
-| demo, run alone | tt | 1240 s |
+| Bench | Runs | Time of one run | Sum |
+|---|---|---|---|
+| rx75 | four corners, three samples | 1173 to 1212 s at the corners, 789 to 1198 s in the samples | 7556 s |
+| select | four corners | 712 to 734 s (1349 s at tt, with waiting) | 3516 s |
+| trim | four corners, search and counted run | 420 to 508 s | 1823 s |
+| trim | three samples, search only | 118 to 119 s | 356 s |
+| rx82 | tt | 816 s | 816 s |
+| rx85 | tt | 770 s | 770 s |
+| envdet | four corners, three samples | 101 to 103 s | 713 s |
+| residue | four corners | 114 to 129 s | 484 s |
+| quench | four corners | 25 to 27 s | 105 s |
+| quench_dc | four corners | 4 to 5 s | 18 s |
+| sum | | | 16157 s (269 CPU minutes) |
 
-The sum is about 560 CPU minutes against the 300 planned, and the run took
-76 minutes against 45, so the item is open. A 12-period receive run (5.22 us
-at a 50 ps step) takes about 1000 s, against the plan's 6 CPU minutes. The
-receiver simulates about 240 MOS devices, each a PSP model, at every step, and
-device load is about 90% of the time. Three attempts on the step and the
-tolerances are recorded in the design notes.
+The planted envdet fault reran envdet_held_difference at every corner in
+103 s. The receiver has 231 MOS devices against 190, most of the excess in the
+quench's phase logic, so every receive run is about 3 CPU minutes dearer than
+planned.
 
 Receive benches use a 50 ps step. In two runs of the quench bench by hand at
 the typical corner, with envdet and the divider replaced by capacitive loads,

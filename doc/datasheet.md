@@ -173,3 +173,43 @@ port to the pair and the bank, about 1 ohm in each drain of the pair, and about
 4.1 ohm for each bank unit's inner nodes (0.26 ohm for the 16-unit section).
 The extraction holds capacitance only, so these values are not yet in any
 simulation.
+
+## 7 Results
+
+The table gives the main figures at each corner from the whole `.ci/run` of
+2026-12-24, with every block simulated from its schematic and osc_core from
+its merged extraction. The GAIN and TRIM codes are those that the benches'
+own searches chose.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|
+| errors at -75 dBm, 12 periods | 0 | 0 | 0 | 0 | rx75 |
+| GAIN code | 37 | 37 | 19 | 37 | rx75 |
+| noise figure, dB | 7.18 | 8.03 | 6.97 | 6.42 | rx75 |
+| compression at -75 dBm, dB | 0.63 | 0.74 | 0.63 | 0.67 | rx75 |
+| ripple shift, dB | 0.40 | 0.30 | 0.49 | 0.23 | rx75 |
+| 20 MHz rejection, dB | 18.6 | 27.9 | 28.3 | 15.4 | select |
+| test-to-receive offset, % | -0.19 | -0.09 | -0.13 | -0.28 | select |
+| residue, uV | 0.00045 | 0.0013 | 0.0011 | 0.00035 | residue |
+| TRIM code | 13 | 3 | 3 | 26 | trim |
+| free-running error, % | 0.13 | 0.06 | 0.04 | 0.04 | trim |
+| test-mode start-up, ns | 205 | 217 | 193 | 189 | trim |
+| count error, counts | 0.10 | 0.23 | 0.005 | 0.22 | trim |
+| port leakage, dBm | -56.9 | -56.7 | -58.0 | -57.4 | trim |
+| threshold, mV of tank | 5.38 | 4.79 | 4.47 | 5.79 | envdet |
+| held difference, % of threshold | 5.6 | 2.7 | 9.9 | 4.6 | envdet |
+| G'(t1) at GAIN 32, kS/s | 23.5 | 20.4 | 18.7 | 39.4 | quench |
+| t1 at GAIN 32, ns | 56.7 | 89.8 | 70.8 | 34.0 | quench |
+| delivered tail error, % | 19.4 | 15.6 | 34.9 | 25.0 | quench_dc |
+
+At tt the receiver draws 1.42 mA and makes no error at -82 or -85 dBm (rx82,
+rx85). In the three mismatch samples at tt the GAIN search chose 37, 43 and 41,
+and sample 3 made one error in 12 periods at -75 dBm.
+
+## 8 Open items
+
+The delivered quench tail misses its accuracy, supply and headroom budgets,
+the quench has 92 MOS devices against 45, G'(t1) is 39 kS/s at ff_cold, the
+core's mirror lacks 50 mV of margin at 85 C, and one mismatch sample errs once
+at -75 dBm. The model, the counter's bench and its flow are not built yet.
+Every open item and its reason is listed in `signoff/pending`.
