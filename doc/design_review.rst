@@ -356,7 +356,7 @@ below are the benches of this section's fixes.
        reads a one.
      - serious
      - TEST changes only at a QCLK falling edge, and the first DOUT update after TEST
-       falls or after power-up is not a decision.
+       falls is not a decision.
      - every GAIN search leaves test mode at a QCLK falling edge and reads a
        carrier-off period after the first update (row test_exit).
        In the whole run of 2026-12-24 (schematic blocks, extracted core): test_exit

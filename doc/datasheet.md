@@ -37,7 +37,7 @@ The top cell `gunquench` has the following ports.
 | TRIM[4:0] | input | tuning code, near 13 at tt, 0.45% of frequency a step |
 | GAIN[5:0] | input | tail scale, 76% at code 0 to 123% at code 63, 0.75% a step, 100% at code 32 |
 | TEST | input | test mode: ramp held up, so the whole tail flows, divider and DIVOUT enabled; changes only at a QCLK falling edge |
-| DOUT | output | slicer decision, updated once a quench period; the first update after power-up or after TEST falls is not a decision |
+| DOUT | output | slicer decision, updated once a quench period. The first update after TEST falls is not a decision. After power-up DOUT is not a decision until the bias has settled (after a fast supply ramp the second update can still be wrong) |
 | DIVOUT | output | tank frequency divided by two, CMOS, low outside test mode |
 
 The counter `gq_counter` is separate logic with the ports DIVOUT, QCLK, RST_N,
@@ -74,23 +74,31 @@ stop, and the ramp is held up, so the oscillator runs on the full tail.
 ## 5 Production trim
 
 The trim bank has 31 units of 55 fF differential (0.9% of the tank, so about
-0.45% of frequency a code) in binary sections, 28% of the tank in all.
-
-TRIM is chosen first, in test mode, where the ramp is held up and the
-oscillator runs free on the whole tail. A tester measures the frequency at TRIM 8
-and 24, interpolates the code in 1/f^2, measures it and its neighbour toward
-915.0 MHz and keeps the nearer. Each code is counted from a fresh start of
-test mode, because the bank's inner nodes settle slowly after a code change.
+0.45% of frequency a code) in binary sections, 28% of the tank in all. TRIM is
+chosen first, in test mode, where the ramp is held up and the oscillator runs
+free on the whole tail. GAIN is held at 32 during the TRIM search, because at
+low GAIN codes the oscillator does not start at high TRIM codes at slow process
+and 85 C, and DIVOUT then carries the divider's own free-running output, which
+counts as a plausible frequency. A tester measures the frequency at TRIM 8 and
+24, interpolates the code in 1/f^2, measures it and its neighbour toward 915.0
+MHz and keeps the nearer. Each code is counted from a fresh start of test mode,
+because the bank's inner nodes settle slowly after a code change.
 
 TEST then falls at a QCLK falling edge, which leaves the tank 200 ns to die out
-before the next window. The first DOUT update after TEST falls, like the first
-after power-up, reads holds that were not refreshed in test mode and is not a
-decision. GAIN is chosen next, in reception, from DOUT alone, with a
-noise-free -86 dBm tone. A six-step successive approximation finds the lowest
-code whose strobe returns DOUT high from DOUT low, reading one steady period a
-code. After a high reading the tone is held off for one period, so the next
-trial again starts from DOUT low. At the chosen code, a carrier-off period must
-read low and the tone after it high.
+before the next window. The first DOUT update after TEST falls reads holds that
+were not refreshed in test mode and is not a decision. After power-up DOUT is
+not a decision until the bias has settled, and after a fast supply ramp the
+second update can still be wrong. GAIN is chosen next, in reception, from DOUT
+alone, with a noise-free -86 dBm tone. A six-step successive approximation finds
+the lowest code whose strobe returns DOUT high from DOUT low, reading one steady
+period a code. After a high reading the tone is held off for one period, so the
+next trial again starts from DOUT low. At the chosen code, a carrier-off period
+must read low and the tone after it high.
+
+A GAIN code holds reception only near the temperature and supply at which it
+was searched. A code searched at 27 C and 1.2 V fails at 85 C and 1.08 V and at
+-20 C and 1.32 V, so the search must be repeated at the operating temperature
+and supply until a loop holds the gain.
 
 The receive benches run the same two searches, each within one transient that
 pauses after every period to set the next code. A search that ends on code 0
@@ -138,7 +146,8 @@ device (142 MOS with the dummies), and `tools/merge_fingers.py` merges them back
 into the schematic's 33 for simulation, keeping every capacitor.
 
 The trim search on the extracted core chooses the codes below (trim bench,
-signoff sim without mismatch samples).
+signoff sim without mismatch samples). Its frequencies are read at a 25 ps
+step, which lowers them by about 0.17%, and are not corrected for it.
 
 | Corner | TRIM | freq_error_pct |
 |---|---|---|
@@ -192,7 +201,7 @@ own searches chose.
 | test-to-receive offset, % | -0.19 | -0.09 | -0.13 | -0.28 | select |
 | residue, uV | 0.00045 | 0.0013 | 0.0011 | 0.00035 | residue |
 | TRIM code | 13 | 3 | 3 | 26 | trim |
-| free-running error, % | 0.13 | 0.06 | 0.04 | 0.04 | trim |
+| free-running error, %, read at a 25 ps step (about 0.17% low), not corrected | 0.13 | 0.06 | 0.04 | 0.04 | trim |
 | test-mode start-up, ns | 205 | 217 | 193 | 189 | trim |
 | count error, counts | 0.10 | 0.23 | 0.005 | 0.22 | trim |
 | port leakage, dBm | -56.9 | -56.7 | -58.0 | -57.4 | trim |
@@ -202,9 +211,11 @@ own searches chose.
 | t1 at GAIN 32, ns | 56.7 | 89.8 | 70.8 | 34.0 | quench |
 | delivered tail error, % | 19.4 | 15.6 | 34.9 | 25.0 | quench_dc |
 
-At tt the receiver draws 1.42 mA and makes no error at -82 or -85 dBm (rx82,
-rx85). In the three mismatch samples at tt the GAIN search chose 37, 43 and 41,
-and sample 3 made one error in 12 periods at -75 dBm.
+At tt the receiver draws 1.42 mA and makes no error at -82 dBm (rx82). At -85
+dBm it passed the 12 periods of the rx85 run with about 1 dB of margin over the
+-86 dBm search tone, and it fails in another noise draw. In the three mismatch
+samples at tt the GAIN search chose 37, 43 and 41, and sample 3 made one error
+in 12 periods at -75 dBm.
 
 ## 8 Open items
 
