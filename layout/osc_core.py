@@ -779,7 +779,11 @@ def draw_bias(core, taps, casc_exit):
 def draw_trunks(core):
     core.rect("TopMetal2", N_TRUNK[0], 0.0, N_TRUNK[1], TOP)
     core.rect("TopMetal2", P_TRUNK[0], PLATE + GAP, P_TRUNK[1], PAIR_AT[1] + 4.95)
-    core.rect("TopMetal2", N_TRUNK[1] - 1.0, PAIR_AT[1] + 7.05, PAIR_AT[0] + 12.5, TOP)
+    # TANKN's top strip keeps 5.1 um from the TANKP strip below, both being wider
+    # than 5 um over a run of more than 50 um (TM2.bR); it steps down to the pair's
+    # 2.1 um gap only for 7 um, over the TR stack
+    core.rect("TopMetal2", N_TRUNK[1] - 1.0, PAIR_AT[1] + 10.05, PAIR_AT[0] + 12.5, TOP)
+    core.rect("TopMetal2", PAIR_AT[0] + 5.5, PAIR_AT[1] + 7.05, PAIR_AT[0] + 12.5, PAIR_AT[1] + 10.05)
     # each port sits where its fixed caps are fed, which carry most of the current
     core.label("TANKN", "TopMetal2", sum(N_TRUNK) / 2, FIXED_Y - 5.25)
     core.label("TANKP", "TopMetal2", sum(P_TRUNK) / 2, FIXED_Y + FIXED_MIM + 5.0)

@@ -137,7 +137,7 @@ and TRIM 31 at a 10 ps step, from the schematic and from the extracted layout
 | ss_cold | 955.3 to 828.7 | 932.4 to 820.8 |
 | ff_cold | 1051.0 to 913.5 | 1021.8 to 903.2 |
 
-The extraction adds 1.07 pF of wiring capacitance in all, of which 51 fF lies
+The extraction adds 1.07 pF of wiring capacitance in all, of which 50 fF lies
 across the tank and 110 to 130 fF from each tank node to VSS, and about 8 to
 20 fF on each unit's inner nodes against 1 fF in the schematic. The four fixed
 quarters are 28.27 um square, sized with this capacitance in place, and the
