@@ -47,7 +47,7 @@ receiver's budget of 190 MOS devices and 16 rppd.
 
 ## 2 Results
 
-The figures below come from the whole `.ci/run` of 2026-12-24 on a clean clone,
+The figures below come from the whole `.ci/run` of 2026-12-25 on a clean clone,
 which ended SIGNOFF OPEN for gunquench and SIGNOFF PASS for osc_core. The
 blocks are simulated from their schematics and osc_core from its merged
 extraction. The worst value over the four corners (and over the three
@@ -59,13 +59,13 @@ mismatch samples at tt, where the row has them) is given for each row.
 | sensitivity_75_corners | 0 errors | 0 | every corner | met |
 | sensitivity_82 | 0 errors | 0 | tt | met |
 | sensitivity_85 (stretch) | 0 errors | 0 in rx85's 12 periods | tt | passed with about 1 dB of margin over the -86 dBm search tone, fails in another noise draw |
-| selectivity_20mhz | at least 12 dB | 15.4 dB | ff_cold | met |
+| selectivity_20mhz | at least 12 dB | 15.7 dB | ff_cold | met |
 | ripple_envelope | at most 1.5 dB | 0.49 dB | ss_cold | met |
 | ripple_errors | 0 errors | 0 | every corner | met |
 | quench_residue | at most 20 uV | 0.0013 uV | ss_hot | met |
-| trim_frequency | at most 0.5% | 0.133%, read at a 25 ps step, which lowers the frequency by about 0.17%, not corrected | tt sample 3 | met |
-| trim_count | at most 1 count | 0.23 | ss_hot | met |
-| test_startup | at most 400 ns | 217 ns | ss_hot | met |
+| trim_frequency | at most 0.5% | 0.147%, read at a 25 ps step, which lowers the frequency by about 0.17%, not corrected | tt sample 3 | met |
+| trim_count | at most 1 count | 0.86 | ss_cold | met |
+| test_startup | at most 400 ns | 215 ns | ss_hot | met |
 | port_leakage (stretch) | at most -60 dBm | -56.7 dBm | ss_hot | missed |
 | supply_current | at most 1.5 mA | 1.42 mA | tt | met |
 | quench_tail_error | at most 2% | 34.9% | ss_cold | open |

@@ -127,15 +127,16 @@ analog. DRC has no violation, LVS matches, and the tuning range of the core with
 its coil (bench core_tuning, 90 uA into IQ, 0.1 pF a side) is checked at every
 corner on the extracted netlist. One planted layout fault (the TRIM3 and TRIM4
 labels swapped) is caught by LVS. The table gives the ring frequency at TRIM 0
-and TRIM 31 at a 10 ps step, from the schematic and from the extracted layout
-(signoff sim and signoff run of that configuration).
+and TRIM 31 at a 10 ps step, from the schematic (signoff sim of that
+configuration) and from the extracted layout (its signoff run in the whole
+`.ci/run` of 2026-12-25).
 
 | Corner | Schematic, MHz | Extracted, MHz |
 |---|---|---|
-| tt | 999.6 to 867.9 | 973.7 to 858.8 |
-| ss_hot | 954.8 to 828.2 | 931.7 to 820.2 |
-| ss_cold | 955.3 to 828.7 | 932.4 to 820.8 |
-| ff_cold | 1051.0 to 913.5 | 1021.8 to 903.2 |
+| tt | 999.6 to 867.9 | 973.9 to 858.9 |
+| ss_hot | 954.8 to 828.2 | 931.8 to 820.3 |
+| ss_cold | 955.3 to 828.7 | 932.6 to 820.9 |
+| ff_cold | 1051.0 to 913.5 | 1022.0 to 903.3 |
 
 The extraction adds 1.07 pF of wiring capacitance in all, of which 50 fF lies
 across the tank and 110 to 130 fF from each tank node to VSS, and about 8 to
@@ -145,16 +146,17 @@ receiver's rows simulate the extracted core. Magic extracts each finger as a
 device (142 MOS with the dummies), and `tools/merge_fingers.py` merges them back
 into the schematic's 33 for simulation, keeping every capacitor.
 
-The trim search on the extracted core chooses the codes below (trim bench,
-signoff sim without mismatch samples). Its frequencies are read at a 25 ps
-step, which lowers them by about 0.17%, and are not corrected for it.
+The trim search on the extracted core chooses the codes below (trim bench in
+the whole `.ci/run` of 2026-12-25, corners without mismatch samples). Its
+frequencies are read at a 25 ps step, which lowers them by about 0.17%, and
+are not corrected for it.
 
 | Corner | TRIM | freq_error_pct |
 |---|---|---|
-| tt | 13 | 0.13 |
-| ss_hot | 3 | 0.06 |
-| ss_cold | 3 | 0.04 |
-| ff_cold | 26 | 0.04 |
+| tt | 13 | 0.14 |
+| ss_hot | 3 | 0.05 |
+| ss_cold | 3 | 0.05 |
+| ff_cold | 26 | 0.03 |
 
 The tail mirror copies IQ into the pair's tail at 1 to 9 through a cascode
 whose gate CASC is a PMOS diode in its own well, fed with 10 uA from PB. IQ
@@ -186,7 +188,7 @@ simulation.
 ## 7 Results
 
 The table gives the main figures at each corner from the whole `.ci/run` of
-2026-12-24, with every block simulated from its schematic and osc_core from
+2026-12-25, with every block simulated from its schematic and osc_core from
 its merged extraction. The GAIN and TRIM codes are those that the benches'
 own searches chose.
 
@@ -195,26 +197,26 @@ own searches chose.
 | errors at -75 dBm, 12 periods | 0 | 0 | 0 | 0 | rx75 |
 | GAIN code | 37 | 37 | 19 | 37 | rx75 |
 | noise figure, dB | 7.18 | 8.03 | 6.97 | 6.42 | rx75 |
-| compression at -75 dBm, dB | 0.63 | 0.74 | 0.63 | 0.67 | rx75 |
-| ripple shift, dB | 0.40 | 0.30 | 0.49 | 0.23 | rx75 |
-| 20 MHz rejection, dB | 18.6 | 27.9 | 28.3 | 15.4 | select |
+| compression at -75 dBm, dB | 0.62 | 0.75 | 0.63 | 0.65 | rx75 |
+| ripple shift, dB | 0.38 | 0.30 | 0.49 | 0.20 | rx75 |
+| 20 MHz rejection, dB | 19.0 | 28.2 | 28.5 | 15.7 | select |
 | test-to-receive offset, % | -0.19 | -0.09 | -0.13 | -0.28 | select |
-| residue, uV | 0.00045 | 0.0013 | 0.0011 | 0.00035 | residue |
+| residue, uV | 0.00045 | 0.0013 | 0.0011 | 0.0003 | residue |
 | TRIM code | 13 | 3 | 3 | 26 | trim |
-| free-running error, %, read at a 25 ps step (about 0.17% low), not corrected | 0.13 | 0.06 | 0.04 | 0.04 | trim |
-| test-mode start-up, ns | 205 | 217 | 193 | 189 | trim |
-| count error, counts | 0.10 | 0.23 | 0.005 | 0.22 | trim |
-| port leakage, dBm | -56.9 | -56.7 | -58.0 | -57.4 | trim |
+| free-running error, %, read at a 25 ps step (about 0.17% low), not corrected | 0.14 | 0.05 | 0.05 | 0.03 | trim |
+| test-mode start-up, ns | 205 | 215 | 194 | 189 | trim |
+| count error, counts | 0.03 | 0.35 | 0.86 | 0.65 | trim |
+| port leakage, dBm | -56.9 | -56.7 | -57.9 | -57.3 | trim |
 | threshold, mV of tank | 5.38 | 4.79 | 4.47 | 5.79 | envdet |
 | held difference, % of threshold | 5.6 | 2.7 | 9.9 | 4.6 | envdet |
-| G'(t1) at GAIN 32, kS/s | 23.5 | 20.4 | 18.7 | 39.4 | quench |
-| t1 at GAIN 32, ns | 56.7 | 89.8 | 70.8 | 34.0 | quench |
+| G'(t1) at GAIN 32, kS/s | 23.5 | 21.1 | 18.7 | 39.4 | quench |
+| t1 at GAIN 32, ns | 56.6 | 89.7 | 70.8 | 34.0 | quench |
 | delivered tail error, % | 19.4 | 15.6 | 34.9 | 25.0 | quench_dc |
 
 At tt the receiver draws 1.42 mA and makes no error at -82 dBm (rx82). At -85
 dBm it passed the 12 periods of the rx85 run with about 1 dB of margin over the
 -86 dBm search tone, and it fails in another noise draw. In the three mismatch
-samples at tt the GAIN search chose 37, 43 and 41, and sample 3 made one error
+samples at tt the GAIN search chose 41, 43 and 41, and sample 3 made one error
 in 12 periods at -75 dBm.
 
 ## 8 Open items
